@@ -21,8 +21,10 @@ cosim: $(COSIM)
 
 $(COSIM): rtl/cal_search.sv rtl/cal_cosim.sv
 	@mkdir -p build/cosim
-	cd build/cosim && rm -rf obj_dir && ngspice -b vlnggen ../../rtl/cal_cosim.sv ../../rtl/cal_search.sv > vlnggen.log 2>&1
-	test -f $@
+	cd build/cosim && rm -rf _obj_dir .so cal_cosim.so && \
+	    ngspice -b vlnggen ../../rtl/cal_cosim.sv ../../rtl/cal_search.sv > vlnggen.log 2>&1
+	@# vlnggen takes the library name from a '.v' argument only, so a '.sv' build is named '.so'
+	mv build/cosim/.so $@
 
 typ: all
 	signoff sim $(CONFIG) frontend --corner tt
@@ -32,6 +34,8 @@ corners: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	    echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,82 @@
+cal_search in d_cosim against a behavioural detector
+* Run from build/work/cal beside the PDK's .spiceinit, with PDK=ihp-sg13g2.
+* The detector and latch here are behavioural stand-ins, for this example only.
+
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+
+.param vdd=1.2
+.param start=24
+.param optimum=20
+.param vrng=0.45
+.param slope=2e7
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock, reset and enable
+vclk clk_a 0 pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
+vrst rst_n_a 0 pwl(0 0 20n 0 20.03n {vdd})
+vcal cal_en_a 0 pwl(0 0 40n 0 40.03n {vdd})
+
+* start code
+vs5 sc5_a 0 {vdd*floor(start/32)}
+vs4 sc4_a 0 {vdd*(floor(start/16)-2*floor(start/32))}
+vs3 sc3_a 0 {vdd*(floor(start/8)-2*floor(start/16))}
+vs2 sc2_a 0 {vdd*(floor(start/4)-2*floor(start/8))}
+vs1 sc1_a 0 {vdd*(floor(start/2)-2*floor(start/4))}
+vs0 sc0_a 0 {vdd*(start-2*floor(start/2))}
+
+* inputs into the logic
+ain [cmp_a sc5_a sc4_a sc3_a sc2_a sc1_a sc0_a cal_en_a rst_n_a clk_a]
++ [cmp sc5 sc4 sc3 sc2 sc1 sc0 cal_en rst_n clk] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* search logic, vectors most significant bit first
+alogic [cmp sc5 sc4 sc3 sc2 sc1 sc0 cal_en rst_n clk]
++ [done strobe preset hold int rst c5 c4 c3 c2 c1 c0] search
+.model search d_cosim simulation="../../cosim/cal_cosim.so" delay=100p
+
+* outputs into the analog through the PDK's buffer
+aout [done strobe preset hold int rst c5 c4 c3 c2 c1 c0]
++ [done_d strobe_d preset_d hold_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p input_load=1f
+xb11 done_a done_d vdd vss sg13g2_buf_2
+xb10 strobe_a strobe_d vdd vss sg13g2_buf_2
+xb9 preset_a preset_d vdd vss sg13g2_buf_2
+xb8 hold_a hold_d vdd vss sg13g2_buf_2
+xb7 int_a int_d vdd vss sg13g2_buf_2
+xb6 rst_a rst_d vdd vss sg13g2_buf_2
+xb5 c5_a c5_d vdd vss sg13g2_buf_2
+xb4 c4_a c4_d vdd vss sg13g2_buf_2
+xb3 c3_a c3_d vdd vss sg13g2_buf_2
+xb2 c2_a c2_d vdd vss sg13g2_buf_2
+xb1 c1_a c1_d vdd vss sg13g2_buf_2
+xb0 c0_a c0_d vdd vss sg13g2_buf_2
+
+* detector stand-in
+.func on(x) {0.5*(1+tanh((x-vdd/2)/0.02))}
+bcode code 0 v=on(v(c5_a))*32+on(v(c4_a))*16+on(v(c3_a))*8+on(v(c2_a))*4+on(v(c1_a))*2+on(v(c0_a))
+bint 0 vint i=1p*slope*on(v(int_a))*(1+0.05*(v(code)-optimum-0.2)**2)
+bclear vint 0 i=on(v(rst_a))*v(vint)/200
+cint vint 0 1p
+rint vint 0 1g
+bpreset 0 vhold i=on(v(preset_a))*(vrng-v(vhold))/200
+bcopy 0 vhold i=on(v(hold_a))*(v(vint)-v(vhold))/200
+chold vhold 0 1p
+rhold vhold 0 1g
+bcmp cmp_a 0 v={vdd}*0.5*(1+tanh((v(vhold)-v(vint))/1m))
+
+.option method=gear
+.tran 10p 400n
+
+.control
+set num_threads=1
+run
+meas tran cal_code find v(code) at=395n
+meas tran cal_done find v(done_a) at=395n
+echo "cal_code = $&cal_code"
+echo "cal_done_v = $&cal_done"
+.endc
+
+.end

@@ -1,0 +1,48 @@
+import sys
+
+from dolmen import measure, spice
+from dolmen.bench import (F_LO, TONE_AMPLITUDE, WANTED, WINDOW, Corner, bond_wire, code_sources, lo_drive,
+                          open_branch, preamble, supplies, top)
+from frontend import sweep
+
+SETTLE = 30e-9
+INDUCTANCES = (1.5e-9, 1.2e-9)
+
+
+def gain(corner, branch, code, name):
+    stop = SETTLE + WINDOW
+    deck = preamble(corner, f"* {name}: conversion gain at the fundamental") + supplies() + branch \
+        + lo_drive(0) + code_sources(code) + "vcal_en cal_en 0 0\n" \
+        + "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dhold", "dpreset", "dstrobe")) \
+        + f"vsp sp 0 sin(0 {TONE_AMPLITUDE / 2:g} {WANTED:g})\n" \
+        + f"vsn sn 0 sin(0 {-TONE_AMPLITUDE / 2:g} {WANTED:g})\n" \
+        + "rsp sp inp 50\nrsn sn inn 50\n" + top() \
+        + f".tran 5p {stop:g}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
+        + "save v(inp) v(inn) v(outip) v(outin)\nrun\n" \
+        + f"wrdata {name}.txt v(inp) v(inn) v(outip) v(outin)\n.endc\n.end\n"
+    spice.run(deck, corner.folder, name)
+    time, column = spice.read_columns(corner.folder / f"{name}.txt", ["vinp", "vinn", "voutip", "voutin"])
+    wanted_in = measure.tone(time, column["vinp"] - column["vinn"], WANTED, SETTLE, WINDOW, points=32768)
+    wanted_out = measure.tone(time, column["voutip"] - column["voutin"], WANTED - F_LO, SETTLE, WINDOW)
+    return measure.conversion_gain_db(wanted_out, wanted_in)
+
+
+def main():
+    corner = Corner()
+    reference = gain(corner, open_branch(), 0, "open")
+    losses = []
+    for inductance in INDUCTANCES:
+        label = f"{inductance * 1e10:.0f}"
+        _, third = sweep(corner, inductance, name=f"sweep_{label}")
+        optimum = measure.least(third)
+        loss = reference - gain(corner, bond_wire(inductance), optimum, f"tuned_{label}")
+        losses.append(loss)
+        print(f"loss_{label}_db = {loss:.3f}")
+        print(f"optimum_{label} = {optimum}")
+    print(f"gain_open_db = {reference:.3f}")
+    print(f"loss_db = {measure.worst(losses, 'max'):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+Design review findings
+======================
+
+The plan was reviewed by hand calculation before any circuit existed, and a second reading of the plan and the specification added five cases later. The table keeps each finding with its failing case, its severity, the fix that the design carries, and the run that covers it. A finding is covered now only where that run exists and is part of the continuous-integration run; the others are covered later and stand in the open-items list.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The integrator kept charging through the strobe and the copy, so the held value was 1.3 to 1.7 times the compared one and every new code won. The search climbed towards code 63.
+     - high
+     - cal_search drives DET_INT and the detector integrates only while it is high. Strobe and copy read the frozen V_INT, and the copy goes through a buffer.
+     - detlatch bench (vhold_minus_vint_mv, under 1 mV), the directed logic test, frontend at tt (cal_miss_codes). Covered now.
+   * - DR2
+     - The detector gain grows 3 to 6 times from slow to slow_cold or fast, so START and START + 1 clipped above 700 mV at slow_cold and the latch offset chose the code.
+     - high
+     - A ranging step presets C_HOLD to VRNG and picks a window of 1 to 4 cycles that keeps START between 350 and 700 mV.
+     - detlatch bench at every corner (vint_start_mv, vint_opt_mv) and frontend at every corner. Covered now with a stand-in source for the LNTA output; the run with the real LNTA is later.
+   * - DR3
+     - The bond wire sits on one side of the branch, so the bank's switch midpoints swing. Gates held at AC ground by inverters cost 4 dB of notch depth and made a common-mode output above the differential residue.
+     - high
+     - Switch gates fed through rppd, the bank characterised in place behind the bond wire, and a detector that squares the differential voltage.
+     - notch bench over all 64 codes (notch_rejection_db, notch_cm_db), and frontend's own swept optimum from the same network. Covered now.
+   * - DR4
+     - With G_m of 20 mS the noise figure came to 5.8 to 6.7 dB at tt and up to 8 dB at slow.
+     - high
+     - G_m of 26 mS, cascodes near 35 mS, branch R at most 3.5 ohm, degenerated PMOS loads, an OTA input pair of at least 15 mS, and a noise budget at slow.
+     - lnta_noise bench with each device group's share. The model's nf_db at every corner is later.
+   * - DR5
+     - The typical conversion gain left out the TIA's own pole and met 20 dB by 0 to 0.4 dB.
+     - medium
+     - G_m of 26 mS and R_F of 2.2 kohm with C_F of 1.8 pF, with every loss in the gain budget.
+     - frontend conv_gain_db at every corner. Covered now.
+   * - DR6
+     - 2/g_mc of 60 to 70 ohm gave more loss at the fundamental than the budget allowed.
+     - medium
+     - 2/g_mc of 55 to 60 ohm with the node capacitance, loss at most 2.2 dB at tt and 3.2 dB at slow on the schematic.
+     - gainloss at every corner, and gmc_ms in the notch bench. Covered now on the schematic; the extracted core is later.
+   * - DR7
+     - At LO 1.5 GHz and cap_wcs the pad on BWN and a large code-0 capacitance pushed the bank out of range, and few bits on left the bank's R near 7.7 ohm.
+     - medium
+     - Code 0 at most 0.58 pF at typical, low bits' switches sized above binary.
+     - capbank bench at every corner (C and R at codes 0 and 63). The model's hrr3_sweep_min_db is later.
+   * - DR8
+     - CAL_EN falling during a trial left the trial code in the bank, a rising CAL_EN resumed against a stale C_HOLD, and START = 63 ended at once or wrapped to 0.
+     - medium
+     - CODE is the best code whenever CAL_EN is low or DONE is high, every rising CAL_EN restarts from START, and from 63 the first step is down.
+     - the directed logic test (CAL_EN pulsed low in each cycle of an evaluation, START at 0 and 63, the clock stopped). The self-checking bench and the reset test in Icarus are later.
+   * - DR9
+     - The first plan's benches and faults came to 35 to 48 minutes of wall time on 8 cores.
+     - medium
+     - A 200 MHz calibration clock, mismatch samples that rerun only the blocks whose matching matters, and faults aimed at short benches.
+     - one timed whole continuous-integration run, with each bench's CPU time from the sign-off report.
+
+Smaller findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 32 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - One inverter in the bank's gate drive would turn a switch on at D[i] = 0 and mirror the code.
+     - The switch is on when D[i] is 1.
+     - capbank bench (C against code). Covered now.
+   * - The mixer switch's worst Ron is at slow for a long device and at slow_cold for a short one.
+     - The switch is sized at both corners.
+     - mixer_ron bench at slow and slow_cold. Covered now.
+   * - The swept optimum was undefined, and the detector minimum and the best-HRR3 code can differ where HRR3 is flat.
+     - The calibration counts from the code of least detected output. The best-HRR3 code is printed beside it.
+     - frontend (swept_optimum, best_hrr3_code). Covered now.

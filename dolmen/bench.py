@@ -1,0 +1,97 @@
+import math
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+F_LO = 1e9
+WANTED = F_LO + 20e6
+THIRD = 3 * F_LO + 30e6
+CAL_TONE = 3 * F_LO
+CAL_AMPLITUDE = 0.1
+TONE_AMPLITUDE = 2e-3
+WINDOW = 100e-9
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit("not run by signoff: " + ", ".join(missing) + " unset")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+
+
+def preamble(corner, title):
+    return "\n".join([
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {STDCELLS}",
+        f".include {ROOT}/design/tia.spice",
+        f".include {ROOT}/design/frontend.spice",
+        # trapezoidal at reltol 1e-3 runs the whole-circuit transient three times faster than gear at 1e-4
+        ".option reltol=1e-3",
+        f".param vdd={corner.vdd}",
+        "",
+    ])
+
+
+def bond_wire(inductance):
+    # Q = 15 at 3 GHz, 30 fF across the wire, 100 fF pad on each end
+    resistance = 2 * math.pi * 3e9 * inductance / 15
+    return "\n".join([
+        f"lbond bwp bw_mid {inductance:.4g}",
+        f"rbond bw_mid bwn {resistance:.4g}",
+        "cbond bwp bwn 30f",
+        "cpad_bwp bwp 0 100f",
+        "cpad_bwn bwn 0 100f",
+        "",
+    ])
+
+
+def open_branch():
+    # the wire lifted: pads stay, nothing between them
+    return "\n".join(["cpad_bwp bwp 0 100f", "cpad_bwn bwn 0 100f", ""])
+
+
+def supplies():
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vref vref 0 {vdd}",
+        "iref vref iref 50u",
+        "",
+    ])
+
+
+def lo_drive(start):
+    # four 25 % phases through 25 ohm, 30 ps edges, crossing at half swing
+    lines = []
+    for index, name in enumerate(("lo0", "lo90", "lo180", "lo270")):
+        delay = start + index * 0.25 / F_LO
+        lines.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6g} 30p 30p 215p {1 / F_LO:.6g})")
+        lines.append(f"r{name} {name}_src {name} 25")
+    return "\n".join(lines) + "\n"
+
+
+def lo_held_low():
+    lines = []
+    for name in ("lo0", "lo90", "lo180", "lo270"):
+        lines.append(f"v{name} {name}_src 0 0")
+        lines.append(f"r{name} {name}_src {name} 25")
+    return "\n".join(lines) + "\n"
+
+
+def top(codes="c0 c1 c2 c3 c4 c5", control="drst dint dhold dpreset dstrobe", cmp="cmp"):
+    return (f"xfe vdd 0 inp inn bwp bwn lo0 lo90 lo180 lo270 iref outip outin outqp outqn cal_en "
+            f"{codes} {control} {cmp} dolmen_trap\n"
+            "cl_ip outip 0 1p\ncl_in outin 0 1p\ncl_qp outqp 0 1p\ncl_qn outqn 0 1p\n")
+
+
+def code_sources(code):
+    return "".join(f"vc{bit} c{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(6))

@@ -1,0 +1,41 @@
+// d_cosim reads each vector most significant bit first, so the instance lists
+// its connections in the order of the bits below, from the left.
+//
+// | din bit | signal     |   | dout bit | signal     |
+// |---------|------------|---|----------|------------|
+// | 9       | cmp        |   | 11       | done       |
+// | 8..3    | start_code |   | 10       | strobe     |
+// | 2       | cal_en     |   | 9        | det_preset |
+// | 1       | rst_n      |   | 8        | det_hold   |
+// | 0       | clk        |   | 7        | det_int    |
+// |         |            |   | 6        | det_rst    |
+// |         |            |   | 5..0     | code       |
+//
+// The ports of the top module are reordered by the vlnggen build, so the
+// wrapper keeps exactly one input vector and one output vector.
+module cal_cosim (
+    input  logic [9:0]  din,
+    output logic [11:0] dout
+);
+
+  logic [5:0] code;
+  logic       det_rst, det_int, det_hold, det_preset, strobe, done;
+
+  cal_search search (
+      .clk       (din[0]),
+      .rst_n     (din[1]),
+      .cal_en    (din[2]),
+      .start_code(din[8:3]),
+      .cmp       (din[9]),
+      .code      (code),
+      .det_rst   (det_rst),
+      .det_int   (det_int),
+      .det_hold  (det_hold),
+      .det_preset(det_preset),
+      .strobe    (strobe),
+      .done      (done)
+  );
+
+  assign dout = {done, strobe, det_preset, det_hold, det_int, det_rst, code};
+
+endmodule
