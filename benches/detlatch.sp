@@ -1,10 +1,10 @@
-detector and latch: ranging at START, then the optimum, no input and a 5 % step
+detector and latch: ranging at START, the optimum twice, a 5 % step and no input
 * A 3 GHz source behind 200 ohm a side stands in for the LNTA output, whose node
 * capacitance sets its impedance during calibration. The amplitudes are the
 * differential peak swings of the whole circuit at tt, 1.5 nH and a 100 mV tone.
 * Controls follow the cal_search sequence on a 5 ns grid: preset, four ranging
-* counts at START, then six evaluations of n_eval + 3 cycles (START, no input,
-* the optimum twice, a code 5 % better, the optimum again). The control block
+* counts at START, then six evaluations of n_eval + 3 cycles (START, the
+* optimum twice, a code 5 % better, the optimum again, no input). The control block
 * runs the ranging alone first and sets n_eval to the window that cal_search
 * would pick.
 
@@ -13,7 +13,7 @@ detector and latch: ranging at START, then the optimum, no input and a 5 % step
 .param a_better={a_opt*sqrt(0.95)}
 .param tc=5e-9
 .param n_eval=2
-.param vrng_level={18/30*vdd}
+.param vrng_level={19/30*vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,10 +27,10 @@ bsn srcn 0 v={vdd/2}-v(amp)/2*sin(2*pi*3e9*time)
 rsp srcp inp 200
 rsn srcn inn 200
 vamp amp 0 pwl(0 {a_start} {tc*(13+1*(n_eval+3))+0.1e-9} {a_start} {tc*(13+1*(n_eval+3))+0.13e-9}
-+ {0} {tc*(13+2*(n_eval+3))+0.1e-9} {0} {tc*(13+2*(n_eval+3))+0.13e-9} {a_opt}
-+ {tc*(13+3*(n_eval+3))+0.1e-9} {a_opt} {tc*(13+3*(n_eval+3))+0.13e-9} {a_opt}
-+ {tc*(13+4*(n_eval+3))+0.1e-9} {a_opt} {tc*(13+4*(n_eval+3))+0.13e-9} {a_better}
-+ {tc*(13+5*(n_eval+3))+0.1e-9} {a_better} {tc*(13+5*(n_eval+3))+0.13e-9} {a_opt})
++ {a_opt} {tc*(13+2*(n_eval+3))+0.1e-9} {a_opt} {tc*(13+2*(n_eval+3))+0.13e-9} {a_opt}
++ {tc*(13+3*(n_eval+3))+0.1e-9} {a_opt} {tc*(13+3*(n_eval+3))+0.13e-9} {a_better}
++ {tc*(13+4*(n_eval+3))+0.1e-9} {a_better} {tc*(13+4*(n_eval+3))+0.13e-9} {a_opt}
++ {tc*(13+5*(n_eval+3))+0.1e-9} {a_opt} {tc*(13+5*(n_eval+3))+0.13e-9} {0})
 
 * cal_search controls
 vpreset det_preset 0 pwl(0 0 {tc*(4)+0.1e-9} 0 {tc*(4)+0.13e-9} {vdd} {tc*(5)+0.1e-9} {vdd}
@@ -80,10 +80,10 @@ vstrobe strobe 0 pwl(0 0 {tc*(6)+2.6e-9} 0 {tc*(6)+2.63e-9} {vdd} {tc*(7)+0.1e-9
 + {tc*(13+5*(n_eval+3)+n_eval+2)+0.13e-9} 0)
 vhold det_hold 0 pwl(0 0 {tc*(13+n_eval+2)+0.1e-9} 0 {tc*(13+n_eval+2)+0.13e-9} {vdd}
 + {tc*(13+n_eval+3)+0.1e-9} {vdd} {tc*(13+n_eval+3)+0.13e-9} 0
-+ {tc*(13+2*(n_eval+3)+n_eval+2)+0.1e-9} 0 {tc*(13+2*(n_eval+3)+n_eval+2)+0.13e-9} {vdd}
-+ {tc*(13+2*(n_eval+3)+n_eval+3)+0.1e-9} {vdd} {tc*(13+2*(n_eval+3)+n_eval+3)+0.13e-9} 0
-+ {tc*(13+4*(n_eval+3)+n_eval+2)+0.1e-9} 0 {tc*(13+4*(n_eval+3)+n_eval+2)+0.13e-9} {vdd}
-+ {tc*(13+4*(n_eval+3)+n_eval+3)+0.1e-9} {vdd} {tc*(13+4*(n_eval+3)+n_eval+3)+0.13e-9} 0)
++ {tc*(13+1*(n_eval+3)+n_eval+2)+0.1e-9} 0 {tc*(13+1*(n_eval+3)+n_eval+2)+0.13e-9} {vdd}
++ {tc*(13+1*(n_eval+3)+n_eval+3)+0.1e-9} {vdd} {tc*(13+1*(n_eval+3)+n_eval+3)+0.13e-9} 0
++ {tc*(13+3*(n_eval+3)+n_eval+2)+0.1e-9} 0 {tc*(13+3*(n_eval+3)+n_eval+2)+0.13e-9} {vdd}
++ {tc*(13+3*(n_eval+3)+n_eval+3)+0.1e-9} {vdd} {tc*(13+3*(n_eval+3)+n_eval+3)+0.13e-9} 0)
 
 xdet vdd vss inp inn en det_rst det_int det_hold det_preset vrng vint vhold ib detector
 xlatch vdd vss vint vhold strobe cmp strongarm
@@ -145,33 +145,34 @@ let reset_level_mv = 1000*reset_start
 
 let tr1 = 5n*(s1 + 1) - 0.2n
 let ts1 = 5n*(s1 + window + 1) + 2.55n
-meas tran reset_zero find v(vint) at=$&tr1
-meas tran vint_zero find v(vint) at=$&ts1
-let vint_zero_mv = 1000*(vint_zero - reset_zero)
-
-let tr2 = 5n*(s2 + 1) - 0.2n
-let ts2 = 5n*(s2 + window + 1) + 2.55n
-meas tran reset_opt find v(vint) at=$&tr2
-meas tran vint_opt find v(vint) at=$&ts2
+meas tran reset_opt find v(vint) at=$&tr1
+meas tran vint_opt find v(vint) at=$&ts1
 let vint_opt_mv = 1000*(vint_opt - reset_opt)
-let signal_opt_mv = vint_opt_mv - vint_zero_mv
 
 * one code twice
-let ts3 = 5n*(s3 + window + 1) + 2.55n
-meas tran vint_again find v(vint) at=$&ts3
-meas tran vhold_again find v(vhold) at=$&ts3
+let ts2 = 5n*(s2 + window + 1) + 2.55n
+meas tran vint_again find v(vint) at=$&ts2
+meas tran vhold_again find v(vhold) at=$&ts2
 let vhold_minus_vint_mv = 1000*(vhold_again - vint_again)
 
 * 5 % better, then 5 % worse
-let ts4 = 5n*(s4 + window + 1) + 2.55n
+let ts3 = 5n*(s3 + window + 1) + 2.55n
+let tc3 = 5n*(s3 + window + 2) - 0.2n
 let tc4 = 5n*(s4 + window + 2) - 0.2n
-let tc5 = 5n*(s5 + window + 2) - 0.2n
-meas tran vint_better find v(vint) at=$&ts4
-meas tran cmp_better_level find v(cmp) at=$&tc4
-meas tran cmp_worse_level find v(cmp) at=$&tc5
+meas tran vint_better find v(vint) at=$&ts3
+meas tran cmp_better_level find v(cmp) at=$&tc3
+meas tran cmp_worse_level find v(cmp) at=$&tc4
 let cmp_better = cmp_better_level gt supply/2
 let cmp_worse = cmp_worse_level gt supply/2
-let step_mv = 1000*(vint_opt - vint_better)
+let step_mv = 1000*(vint_again - vint_better)
+
+* no input last, since a large change of input shifts the next reading
+let tr5 = 5n*(s5 + 1) - 0.2n
+let ts5 = 5n*(s5 + window + 1) + 2.55n
+meas tran reset_zero find v(vint) at=$&tr5
+meas tran vint_zero find v(vint) at=$&ts5
+let vint_zero_mv = 1000*(vint_zero - reset_zero)
+let signal_opt_mv = vint_opt_mv - vint_zero_mv
 
 let tfrom = 5n*4
 meas tran idd avg i(vdd) from=$&tfrom to=$&tend

@@ -156,16 +156,16 @@ C {lab_pin.sym} 2560 490 0 0 {name=l81 lab=LADDER17}
 C {lab_pin.sym} 2560 550 0 0 {name=l82 lab=LADDER16}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 2600 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2880 520 0 0 {name=R18 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2880 490 0 0 {name=l83 lab=VRNG}
+C {lab_pin.sym} 2880 490 0 0 {name=l83 lab=LADDER18}
 C {lab_pin.sym} 2880 550 0 0 {name=l84 lab=LADDER17}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 2920 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R19 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 750 0 0 {name=l85 lab=LADDER19}
-C {lab_pin.sym} 0 810 0 0 {name=l86 lab=VRNG}
+C {lab_pin.sym} 0 750 0 0 {name=l85 lab=VRNG}
+C {lab_pin.sym} 0 810 0 0 {name=l86 lab=LADDER18}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R20 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 0 {name=l87 lab=LADDER20}
-C {lab_pin.sym} 320 810 0 0 {name=l88 lab=LADDER19}
+C {lab_pin.sym} 320 810 0 0 {name=l88 lab=VRNG}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R21 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l89 lab=LADDER21}

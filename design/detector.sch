@@ -139,12 +139,12 @@ C {lab_pin.sym} 1900 480 0 0 {name=l74 lab=IB}
 C {lab_pin.sym} 1940 510 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1940 480 0 0 {name=l76 lab=VSS}
 T {replica of MS2, separate instance for its own mismatch} 1960 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 480 0 0 {name=MCS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 480 0 0 {name=MCS l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 450 0 0 {name=l77 lab=XS}
 C {lab_pin.sym} 2220 480 0 0 {name=l78 lab=VCN}
 C {lab_pin.sym} 2260 510 0 0 {name=l79 lab=DS}
 C {lab_pin.sym} 2260 480 0 0 {name=l80 lab=VSS}
-T {signal cascode, holds DS against XS} 2280 520 0 0 0.2 0.2 {}
+T {signal cascode, ten 2 um fingers like the replica cascodes} 2280 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPD l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l81 lab=PA}
 C {lab_pin.sym} -20 720 0 0 {name=l82 lab=XS}
@@ -187,18 +187,18 @@ C {lab_pin.sym} 1900 720 0 0 {name=l106 lab=GPDUMP}
 C {lab_pin.sym} 1940 690 0 0 {name=l107 lab=PT}
 C {lab_pin.sym} 1940 720 0 0 {name=l108 lab=VDD}
 T {steered cascode to the dump} 1960 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 720 0 0 {name=MCRI l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 720 0 0 {name=MCRI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 690 0 0 {name=l109 lab=RAW}
 C {lab_pin.sym} 2220 720 0 0 {name=l110 lab=GNINT}
 C {lab_pin.sym} 2260 750 0 0 {name=l111 lab=DR}
 C {lab_pin.sym} 2260 720 0 0 {name=l112 lab=VSS}
-T {replica cascode to C_INT, a tenth of MCS} 2280 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MCRD l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica cascode to C_INT, one finger of MCS} 2280 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MCRD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l113 lab=DUMP}
 C {lab_pin.sym} -20 960 0 0 {name=l114 lab=GNDUMP}
 C {lab_pin.sym} 20 990 0 0 {name=l115 lab=DR}
 C {lab_pin.sym} 20 960 0 0 {name=l116 lab=VSS}
-T {replica cascode to the dump} 40 1000 0 0 0.2 0.2 {}
+T {replica cascode to the dump, one finger of MCS} 40 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 960 0 0 {name=MXSOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 990 0 0 {name=l117 lab=XS}
 C {lab_pin.sym} 300 960 0 0 {name=l118 lab=EN}
@@ -317,12 +317,12 @@ C {sg13g2_pr/cap_cmim.sym} 2240 1440 0 0 {name=CDUMP model=cap_cmim w=12u l=12u 
 C {lab_pin.sym} 2240 1410 0 0 {name=l187 lab=DUMP}
 C {lab_pin.sym} 2240 1470 0 0 {name=l188 lab=VSS}
 T {220 fF takes the steering steps} 2280 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MRST l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 0 {name=l189 lab=RAW}
 C {lab_pin.sym} -20 1680 0 0 {name=l190 lab=DET_RST}
 C {lab_pin.sym} 20 1710 0 0 {name=l191 lab=VRST}
 C {lab_pin.sym} 20 1680 0 0 {name=l192 lab=VSS}
-T {clears C_INT to the reset level in one cycle} 40 1720 0 0 0.2 0.2 {}
+T {reset switch, long and wide to settle within the cycle at slow and cold} 40 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 1680 0 0 {name=CWRAW model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 1650 0 0 {name=l193 lab=RAW}
 C {lab_pin.sym} 320 1710 0 0 {name=l194 lab=VSS}
@@ -405,16 +405,16 @@ C {lab_pin.sym} 1920 1950 0 0 {name=l244 lab=VSS}
 T {buffer output to the latch} 1960 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1920 0 0 {name=MHN l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1890 0 0 {name=l245 lab=VINT}
-C {lab_pin.sym} 2220 1920 0 0 {name=l246 lab=DET_HOLD}
+C {lab_pin.sym} 2220 1920 0 0 {name=l246 lab=HOLDD}
 C {lab_pin.sym} 2260 1950 0 0 {name=l247 lab=VHOLD}
 C {lab_pin.sym} 2260 1920 0 0 {name=l248 lab=VSS}
-T {copy switch, long for a low threshold at slow and cold} 2280 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MHD l=0.35u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy switch NMOS half, long for a low threshold at slow and cold} 2280 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MHD l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l249 lab=VHOLD}
-C {lab_pin.sym} -20 2160 0 0 {name=l250 lab=HOLDB}
+C {lab_pin.sym} -20 2160 0 0 {name=l250 lab=HOLDDB}
 C {lab_pin.sym} 20 2190 0 0 {name=l251 lab=VHOLD}
 C {lab_pin.sym} 20 2160 0 0 {name=l252 lab=VSS}
-T {dummy, width set for no pedestal at tt} 40 2200 0 0 0.2 0.2 {}
+T {NMOS dummy, half of MHN, turns on last} 40 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 2160 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2130 0 0 {name=l253 lab=VRNG}
 C {lab_pin.sym} 300 2160 0 0 {name=l254 lab=DET_PRESET}
@@ -499,3 +499,43 @@ C {sg13g2_pr/cap_cpara.sym} 2240 2640 0 0 {name=CWGAN model=cparasitic C=5f spic
 C {lab_pin.sym} 2240 2610 0 0 {name=l1035 lab=GAN}
 C {lab_pin.sym} 2240 2670 0 0 {name=l1036 lab=VSS}
 T {gate wire from the input cap} 2280 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MHP l=0.35u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 0 {name=l2001 lab=VINT}
+C {lab_pin.sym} -20 2880 0 0 {name=l2002 lab=HOLDB}
+C {lab_pin.sym} 20 2910 0 0 {name=l2003 lab=VHOLD}
+C {lab_pin.sym} 20 2880 0 0 {name=l2004 lab=VDD}
+T {copy switch PMOS half, carries levels above mid-supply at slow and cold} 40 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2880 0 0 {name=MHPD l=0.35u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2850 0 0 {name=l2005 lab=VHOLD}
+C {lab_pin.sym} 300 2880 0 0 {name=l2006 lab=HOLDD}
+C {lab_pin.sym} 340 2910 0 0 {name=l2007 lab=VHOLD}
+C {lab_pin.sym} 340 2880 0 0 {name=l2008 lab=VDD}
+T {PMOS dummy, half of MHP, turns on as MHN turns off} 360 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=MIHOLDDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l3001 lab=VDD}
+C {lab_pin.sym} -20 3120 0 0 {name=l3002 lab=HOLDB}
+C {lab_pin.sym} 20 3150 0 0 {name=l3003 lab=HOLDD}
+C {lab_pin.sym} 20 3120 0 0 {name=l3004 lab=VDD}
+T {copy phase chain, minimum length} 40 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3120 0 0 {name=MIHOLDDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 3090 0 0 {name=l3005 lab=HOLDD}
+C {lab_pin.sym} 300 3120 0 0 {name=l3006 lab=HOLDB}
+C {lab_pin.sym} 340 3150 0 0 {name=l3007 lab=VSS}
+C {lab_pin.sym} 340 3120 0 0 {name=l3008 lab=VSS}
+T {copy phase chain, minimum length} 360 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3120 0 0 {name=MIHOLDDBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3090 0 0 {name=l3009 lab=VDD}
+C {lab_pin.sym} 620 3120 0 0 {name=l3010 lab=HOLDD}
+C {lab_pin.sym} 660 3150 0 0 {name=l3011 lab=HOLDDB}
+C {lab_pin.sym} 660 3120 0 0 {name=l3012 lab=VDD}
+T {copy phase chain, minimum length} 680 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3120 0 0 {name=MIHOLDDBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3090 0 0 {name=l3013 lab=HOLDDB}
+C {lab_pin.sym} 940 3120 0 0 {name=l3014 lab=HOLDD}
+C {lab_pin.sym} 980 3150 0 0 {name=l3015 lab=VSS}
+C {lab_pin.sym} 980 3120 0 0 {name=l3016 lab=VSS}
+T {copy phase chain, minimum length} 1000 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 3120 0 0 {name=CVINT model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 3090 0 0 {name=l3101 lab=VINT}
+C {lab_pin.sym} 1280 3150 0 0 {name=l3102 lab=VSS}
+T {matches C_HOLD, so the latch kicks both inputs alike} 1320 3160 0 0 0.2 0.2 {}
