@@ -2,6 +2,7 @@ detector and latch: ranging at START, the optimum twice, a 5 % step and no input
 * A 3 GHz source behind 200 ohm a side stands in for the LNTA output, whose node
 * capacitance sets its impedance during calibration. The amplitudes are the
 * differential peak swings of the whole circuit at tt, 1.5 nH and a 100 mV tone.
+* VRNG stands in for the bias ladder's tap at 19/30 of VDD.
 * Controls follow the cal_search sequence on a 5 ns grid: preset, four ranging
 * counts at START, then six evaluations of n_eval + 3 cycles (START, the
 * optimum twice, a code 5 % better, the optimum again, no input). The control block

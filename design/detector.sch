@@ -333,18 +333,18 @@ C {lab_pin.sym} 620 1680 0 0 {name=l196 lab=IB}
 C {lab_pin.sym} 660 1710 0 0 {name=l197 lab=VSS}
 C {lab_pin.sym} 660 1680 0 0 {name=l198 lab=VSS}
 T {NMOS pair tail, 150 uA to settle the latch and copy loads} 680 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MN1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1650 0 0 {name=l199 lab=BN1}
 C {lab_pin.sym} 940 1680 0 0 {name=l200 lab=RAW}
 C {lab_pin.sym} 980 1710 0 0 {name=l201 lab=TN}
 C {lab_pin.sym} 980 1680 0 0 {name=l202 lab=VSS}
-T {buffer NMOS input} 1000 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1680 0 0 {name=MN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer NMOS input, small so that VINT disturbances barely reach C_INT} 1000 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1680 0 0 {name=MN2 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1650 0 0 {name=l203 lab=VINT}
 C {lab_pin.sym} 1260 1680 0 0 {name=l204 lab=VINT}
 C {lab_pin.sym} 1300 1710 0 0 {name=l205 lab=TN}
 C {lab_pin.sym} 1300 1680 0 0 {name=l206 lab=VSS}
-T {buffer NMOS feedback input} 1320 1720 0 0 0.2 0.2 {}
+T {buffer NMOS feedback input, matches MN1} 1320 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1680 0 0 {name=MNL1 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1710 0 0 {name=l207 lab=BN1}
 C {lab_pin.sym} 1580 1680 0 0 {name=l208 lab=BN1}
@@ -375,18 +375,18 @@ C {lab_pin.sym} 300 1920 0 0 {name=l224 lab=PBIAS}
 C {lab_pin.sym} 340 1890 0 0 {name=l225 lab=VDD}
 C {lab_pin.sym} 340 1920 0 0 {name=l226 lab=VDD}
 T {PMOS pair tail, 150 uA to settle the latch and copy loads} 360 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1920 0 0 {name=MP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1920 0 0 {name=MP1 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1950 0 0 {name=l227 lab=BP1}
 C {lab_pin.sym} 620 1920 0 0 {name=l228 lab=RAW}
 C {lab_pin.sym} 660 1890 0 0 {name=l229 lab=TP}
 C {lab_pin.sym} 660 1920 0 0 {name=l230 lab=VDD}
-T {buffer PMOS input} 680 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=MP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {buffer PMOS input, small so that VINT disturbances barely reach C_INT} 680 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=MP2 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1950 0 0 {name=l231 lab=VINT}
 C {lab_pin.sym} 940 1920 0 0 {name=l232 lab=VINT}
 C {lab_pin.sym} 980 1890 0 0 {name=l233 lab=TP}
 C {lab_pin.sym} 980 1920 0 0 {name=l234 lab=VDD}
-T {buffer PMOS feedback input} 1000 1960 0 0 0.2 0.2 {}
+T {buffer PMOS feedback input, matches MP1} 1000 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1920 0 0 {name=MPL1 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1890 0 0 {name=l235 lab=BP1}
 C {lab_pin.sym} 1260 1920 0 0 {name=l236 lab=BP1}

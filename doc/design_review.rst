@@ -80,3 +80,41 @@ Smaller findings
    * - The swept optimum was undefined, and the detector minimum and the best-HRR3 code can differ where HRR3 is flat.
      - The calibration counts from the code of least detected output. The best-HRR3 code is printed beside it.
      - frontend (swept_optimum, best_hrr3_code). Covered now.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - LO 1 GHz, 1.2 nH, START 29 and an optimum of 33. One large switch per bit behind 20 kohm has a gate time constant above 10 ns, so on the step from 31 to 32 bit 5 is still off when integration starts one cycle later. Code 32 loses and the search ends two codes short.
+     - high
+     - Every bit's switch is split into 20 um fingers, each with its own 30 kohm gate resistor, so each gate settles in about 0.5 ns.
+     - carry bench in both directions (rows bank_settling_up and bank_settling_down, at most 5 ns at every corner). Covered now.
+   * - R2
+     - A calibration whose code never leaves START (optimum + 4) still meets the HRR3 row by about 3 dB, and the calibration row reads only the model.
+     - high
+     - The project's row calibration_transistors holds frontend.cal_miss_codes to at most 1 at every corner, and the frontend bench fails when DONE is not high before the measurement window.
+     - frontend at every corner. Covered now.
+   * - R3
+     - Gain loss and noise were budgeted at 1.5 nH. Tuned with 1.2 nH the branch reactance at f_LO is smaller and both figures grow.
+     - medium
+     - gainloss tunes and measures at 1.5 nH and at 1.2 nH and reports the worse as loss_db. At tt the loss is 2.34 dB at 1.5 nH and 3.21 dB at 1.2 nH, so the case held. The noise estimate at 1.2 nH belongs to the model.
+     - gainloss at every corner. The noise part is later, with the model.
+   * - R4
+     - At the optimum each detector gate moves only 7.5 mV, and a replica of practical size mismatches by several times the rectified signal, so latch offset would decide the search near the optimum.
+     - high
+     - Open. The first-cut detector's signal path and offset handling are in doc/detector.md, with the mismatch samples run so far.
+     - listed in the open-items list until a mismatch run of the calibration passes.
+   * - R5
+     - The clock may stop as CAL_EN falls. A synchronous edge detector then misses the next rising CAL_EN, and a search stopped midway resumes against a stale C_HOLD.
+     - medium
+     - Every search register is cleared asynchronously while CAL_EN is low, and the best code is kept.
+     - the directed logic test, with the clock stopped as CAL_EN falls and restarted after it rises, after a search and in the middle of one. Covered now.

@@ -4,26 +4,38 @@ The detector turns the differential 3 f_LO swing at the LNTA output into a volta
 
 ## Detector
 
-INP and INN are coupled through 120 fF MIM capacitors onto the gates of two squarer devices (40 um / 0.13 um) whose drains are joined, so their summed current rises with the square of the differential swing and the fundamental cancels at the drain. A replica pair of the same size, with its gates on the bias node, carries the same standing current with no signal. Both pairs are biased from the 20 uA IB diode near threshold, where the curvature per unit current is largest (about 75 uA a device at tt).
+### Preamplifier
 
-The squarer current passes an NMOS cascode into a cascoded PMOS mirror. The mirror returns nine tenths of it into the replica drain and one tenth into a steered output, so the replica cascode carries the other tenth plus the difference current. Only these two 15 uA currents are steered, by switching the gates of small cascodes, between C_INT (while DET_INT is high) and a dump held at mid-supply by its own divider. The NMOS cascode bias comes from a narrow diode, so the squarer drains stay near 0.2 V at every corner.
+INP and INN are coupled through 150 fF MIM capacitors onto two 20 um / 0.13 um NMOS common-source devices with 1.2 kohm rppd loads. Their gates are biased through 5 kohm from a 2 um diode, which a PMOS mirror of the buffer's tail bias feeds with about 50 uA, so each device carries about 0.58 mA at tt. The pair has no tail, because the signal is differential and the outputs are AC-coupled again. From INP to the squarer gate the swing grows about 1.7 times at 3 GHz at tt, against 0.67 times through the coupling capacitor alone in the previous cut, so the squared signal is about 6.5 times larger. Each input loads the LNTA with about 40 fF. These are small-signal figures from an .ac run of the preamplifier with the squarer as its load.
 
-DET_RST resets C_INT to VRST = 0.4 VDD from its own divider, so a reset does not disturb the cascode bias. C_INT is the integrating node itself (cascode drains, reset switch and buffer inputs, about 70 fF).
+### Squarer and integrator
 
-A complementary-input unity-gain amplifier buffers C_INT onto VINT. VINT drives the latch and, through the copy switch, C_HOLD (220 fF). Because the same amplifier serves the comparison and the copy, its offset and gain error are common to both and cancel. The copy switch is an 8 um / 0.35 um NMOS, long for a low threshold at slow and cold, with a dummy sized for no pedestal at tt. DET_PRESET loads C_HOLD from VRNG through a transmission gate. EN low turns off the IB diode, the mirror and all dividers.
+The preamplifier outputs are coupled through 120 fF onto the gates of two squarer devices (40 um / 0.13 um) whose drains are joined, so their summed current rises with the square of the differential swing and the fundamental cancels at the drain. A replica pair of the same size, with its gates on the IB diode, carries the same standing current with no signal. Both pairs are biased near threshold, where the curvature per unit current is largest (about 76 uA a device at tt).
+
+The squarer current passes an NMOS cascode into a cascoded PMOS mirror. The mirror returns nine tenths of it into the replica drain and one tenth into a steered output, so the replica cascode carries the other tenth plus the difference current. Note that the whole change of the squarer current reaches C_INT, whatever the split, since the replica current is fixed. The split only sets the standing current that is steered (15 uA a side). The signal cascode is ten 2 um fingers and each replica cascode is one 2 um finger, so their thresholds track and the two drains match. Both steered currents are switched, by the gates of small cascodes, between C_INT (while DET_INT is high) and a dump held at mid-supply by its own divider.
+
+DET_RST resets C_INT to VRST = 0.4 VDD from its own divider through an 8 um / 0.35 um NMOS, which settles within the cycle at slow and cold. C_INT is the integrating node itself (cascode drains, reset switch and buffer inputs).
+
+### Buffer, copy and preset
+
+A complementary-input unity-gain amplifier buffers C_INT onto VINT. Its input devices are small (2 um and 4 um at 0.25 um) to keep C_INT small and to couple little of the latch's kick back into it. VINT carries a 220 fF MIM capacitor equal to C_HOLD, so the latch kicks both of its inputs alike. Because the same amplifier serves the comparison and the copy, its offset and gain error are common to both and cancel.
+
+DET_HOLD copies VINT onto C_HOLD (220 fF) through a transmission gate (NMOS 8 um / 0.35 um, PMOS 16 um / 0.35 um), since the NMOS alone cannot pass levels above about 0.6 V at slow and cold. Each half has a half-size dummy on the C_HOLD side. A chain of three inverters orders the turn-off: the PMOS switch opens first, then the NMOS switch opens as the PMOS dummy closes, and the NMOS dummy closes last. Every dummy thus acts on an isolated C_HOLD. DET_PRESET loads C_HOLD from VRNG through a transmission gate. EN low turns off the IB diode, which removes the bias of the preamplifier, the squarer, the mirror and the buffer, and opens all dividers.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | |
-| INP, INN | in | LNTA outputs, about 36 fF each at 3 GHz (tt) |
+| INP, INN | in | LNTA outputs, about 40 fF each at 3 GHz (tt) |
 | EN | in | high to operate |
 | DET_RST, DET_INT, DET_HOLD, DET_PRESET | in | controls from cal_search, high active |
-| VRNG | in | ranging level for C_HOLD |
+| VRNG | in | ranging level for C_HOLD, the bias ladder's tap at 19/30 of VDD |
 | VINT | out | buffered integrator voltage |
 | VHOLD | out | held voltage |
 | IB | in | 20 uA sourced by the bias cell into an NMOS diode |
 
-The integrator is linear from VRST to about VDD - 0.25 V, which is 0.4 V at 1.08 V. VRNG must therefore sit about 0.3 V above VRST (0.4 VDD + 0.3 V), not 450 mV above it. The detector draws 0.72 to 1.03 mA with EN high, latch included.
+### Levels
+
+The integrator is linear from VRST to about 0.77 V at 1.08 V, where the steered PMOS cascode runs out of headroom. VRNG sits at 0.633 VDD, 0.233 VDD above VRST (252 mV at 1.08 V). Ranging stops at the first count that passes VRNG, so a continuous integration of START over the chosen window ends at most about 1.25 times the window above VRST, which is 0.75 V at 1.08 V. The ladder tap was moved from 18 to 19 of 30 for this.
 
 ## Latch
 
@@ -31,32 +43,30 @@ The StrongARM has NMOS inputs (8 um / 0.5 um), precharge on both output and inne
 
 ## Results
 
-From the schematic, `signoff sim signoff/frontend.toml detlatch --corner CORNER`. The bench drives the detector from a 3 GHz source through 200 ohm a side and runs preset, three ranging counts and evaluations with N = 2. V_INT is the reading at the strobe above the reset level. The first code is measured twice (vhold_minus_vint_mv), then a code 5 % better in squared amplitude (cmp_better, expected 1), then the first code again (cmp_worse, expected 0).
+From the schematic, `signoff sim signoff/frontend.toml detlatch --corner CORNER`. The testbench drives the detector from a 3 GHz source through 200 ohm a side, at the swings of the whole circuit at tt with 1.5 nH (16.0 mV differential peak at the optimum, 19.4 mV at START). It presets C_HOLD, runs four ranging counts at START and takes the window that cal_search would pick (n_window). It then runs six evaluations with that window: START (held), the optimum (held), the optimum again, a code 5 % better in squared amplitude (held), the optimum again and no input. V_INT is the reading at the strobe above the reset level, and signal_opt_mv is the optimum's reading less the no-input reading. det_ma is the supply current of detector and latch together.
 
 | Figure | Target | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| vhold_minus_vint_mv | under 1 | 0.34 | 5.35 | 9.31 | -1.44 |
-| vint_opt_mv, 15 mV | at least 120 | 126 | 18.5 | 55.6 | 191 |
-| vint_start_mv, 40 mV | 350 to 700 | 205 | 76 | 158 | 293 |
+| n_window | 1 to 4 | 3 | 4 | 4 | 1 |
+| vhold_minus_vint_mv | under 1 | 1.25 | 4.97 | 3.07 | -2.34 |
+| vint_start_mv | 350 to 700 | 284 | 74 | 264 | 232 |
+| vint_opt_mv | at least 120 | 240 | 50 | 213 | 190 |
+| signal_opt_mv | several tens | 78 | 50 | 100 | 126 |
+| step_mv (5 % step) | over 3 | 4.2 | 2.8 | 4.7 | 7.7 |
 | cmp_better | 1 | 1 | 1 | 1 | 1 |
-| cmp_worse | 0 | 1 | 1 | 1 | 1 |
+| cmp_worse | 0 | 1 | 1 | 1 | 0 |
+| det_ma | below about 2 | 2.05 | 1.68 | 1.57 | 2.46 |
 
-Most of V_INT is the systematic imbalance between the signal and replica paths, not signal. From the difference between the 40 mV and 15 mV readings, the signal alone gives 13 mV at tt, 9 mV at slow, 17 mV at slow_cold and 17 mV at fast at the optimum level, so a 5 % step is about 0.5 to 0.9 mV. That is below the copy pedestal at the slow corners and below the latch's decision error in every corner, which is why cmp_worse is wrong.
+The signal part of V_INT at the optimum is now 50 to 126 mV, against 9 to 17 mV in the previous cut, and a 5 % step moves V_INT by 2.8 to 7.7 mV. The no-input reading stays positive at every corner, from 0.7 mV at slow to 161 mV at tt. V_INT at START stays below the plan's 350 mV everywhere. The window between VRST and VRNG is 252 mV at 1.08 V, because the linear range is only about 0.34 V there, and at slow even four cycles reach only 74 mV, so N = 4 caps the reading. The supply current exceeds 2 mA at tt (2.05 mA) and fast (2.46 mA), mostly in the preamplifier. Only fast resolves both comparisons. At tt, slow and slow_cold the latch decides wrongly in the cmp_worse case. At tt the same readings taken from the waveforms show VINT 5.3 mV above VHOLD while CMP reports it below. The strobe kicks VINT down by about 50 mV, and through the buffer's feedback input the kick pulls C_INT down by about 3 mV while the latch regenerates (0.3 ns after the strobe), so VINT stays low for the decision. The latch therefore favours 1 by more than 5 mV, which is above the 5 % step and above the 3 mV budget for offset and pedestal together. The copy pedestal itself (vhold_minus_vint_mv) meets its 1 mV limit at no corner, and it moves from -2.3 mV at fast to 5.0 mV at slow because the charges of the two switch halves change with level and corner in opposite directions.
+
+Two remedies were tried and dropped (see the failure notes). A 2 kohm resistor between the buffer and VINT kept the kick off C_INT, but VINT then rose 8 to 12 mV during the copy cycle, and the copy carried the rise onto C_HOLD. Raising both capacitors to 440 fF halved the kick, but the buffer then still crept 4 to 7 mV after the strobe, so the held value exceeded the compared one by as much. A buffer whose feedback input is not the node that the latch kicks (a separate replica output for the latch, or a sample switch on VINT opened at the end of DET_INT) is the next step.
 
 ## Limits
 
-The replica error current is far above its budget. With the PDK's mismatch coefficient (3.9 mV um for NMOS threshold), each squarer device has sigma(V_T) of 1.7 mV, and with about 1.5 mS a device the four devices give roughly 5 uA rms of error current against a signal current near 0.1 uA at the optimum. Five fixed-seed mismatch samples at tt (`signoff sim signoff/frontend.toml detlatch --corner tt --samples 5`) confirm it.
+The replica error current is far above its budget. With the PDK's mismatch coefficient (3.9 mV um for NMOS threshold), each squarer device has sigma(V_T) of 1.7 mV, and with about 1.5 mS a device the four devices give roughly 5 uA rms of error current. The preamplifier raises the signal current at the optimum to about 0.3 uA at tt (78 mV over three cycles on C_INT), so the error is still about 15 times the signal. A fixed positive offset cannot cover 3 sigma, since 15 uA fills the integrator's range within a cycle.
 
-| Sample | vhold_minus_vint_mv | vint_opt_mv | vint_start_mv | cmp_better | cmp_worse |
-|---|---|---|---|---|---|
-| 1 | -150.9 | 494.8 | 513.5 | 0 | 0 |
-| 2 | -0.9 | -95.3 | -28.7 | 1 | 1 |
-| 3 | -1.4 | -186.9 | -148.8 | 0 | 0 |
-| 4 | -8.2 | 324.4 | 400.7 | 1 | 1 |
-| 5 | -1.2 | -118.7 | -57.0 | 1 | 1 |
+An auto-zero fits inside the existing phases. During the DET_RST cycle of every evaluation, a switch shorts the two squarer gates (so the squarer sees no differential input) and a PMOS current cell on C_INT is diode-connected, so that it stores the net current of squarer and replica. When DET_RST falls the cell's gate switch opens first, and the cell then cancels the error current during the integration. This needs two switches, a sampling capacitor of about 100 fF on the cell's gate, and a check that the gates' coupling capacitors recover from the short within the reset cycle. Its own charge injection is the same in every evaluation and cancels. The preamplifier's own mismatch does not matter, because its outputs are AC-coupled.
 
-In three samples C_INT falls below the reset level, and in one it runs into the top of its range. No size that keeps the LNTA load under 50 fF fixes this, so the squarer needs an offset cancellation, for example a null of the total current at START before the search, after which each code is measured relative to START.
-
-Thermal noise of the same devices, integrated over N = 2 cycles, is estimated from 4kT(2/3)g_m at about 10 mV rms on C_INT, comparable with the whole signal at the optimum. This is a hand estimate, since ngspice transients carry no device noise.
+Thermal noise of the squarer devices, integrated over N = 2 cycles, is estimated from 4kT(2/3)g_m at about 10 mV rms on C_INT in the previous cut. With the signal 6.5 times larger it is now a fifth to a tenth of the signal at the optimum, still comparable with the 5 % step. This is a hand estimate, since ngspice transients carry no device noise.
 
 The latch offset was not simulated with mismatch. From the same coefficient its input pair alone gives about 2.8 mV rms, over the 3 mV (3 sigma) budget for offset and pedestal together.
