@@ -11,7 +11,7 @@ START_OFFSET = 4
 CLOCK = 5e-9
 RESET_END = 7.5e-9
 CAL_START = 10e-9
-CAL_END = 380e-9
+CAL_END = 460e-9
 SETTLE = 30e-9
 COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "d0", "d1", "d2", "d3", "d4", "d5", "done",
            "lo0", "ilo0", "lo90", "ilo90", "lo180", "ilo180", "lo270", "ilo270"]

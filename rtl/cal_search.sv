@@ -28,6 +28,10 @@ module cal_search (
   localparam logic [5:0] CODE_MAX = 6'd63;
   localparam logic [2:0] WINDOW_MAX = 3'd4;
 
+  // The detector is powered by CAL_EN and needs about 50 ns before its first
+  // reading is good, so the search waits 16 cycles (80 ns) after the enable.
+  localparam logic [4:0] WARMUP = 5'd16;
+
   // The search state is cleared without a clock while CAL_EN is low, because
   // the clock may stop when CAL_EN falls and start again only after it rises.
   logic clear_n;
@@ -36,6 +40,7 @@ module cal_search (
   state_t     state, state_next;
   logic [1:0] arm;
   logic [2:0] count;
+  logic [4:0] warm;
   logic [2:0] window;
   logic [5:0] trial;
   logic [5:0] best;
@@ -55,7 +60,7 @@ module cal_search (
   logic       flip;
 
   assign armed      = arm[1];
-  assign load_start = (state == IDLE) && armed;
+  assign load_start = (state == IDLE) && armed && warm == WARMUP - 5'd1;
   assign take_trial = (state == COMPARE) && !first_eval && cmp;
   assign at_limit   = up ? (trial == CODE_MAX) : (trial == 6'd0);
   assign flip       = first_step && up && (best != 6'd0);
@@ -64,7 +69,7 @@ module cal_search (
   always_comb begin
     state_next = state;
     case (state)
-      IDLE:         if (armed) state_next = PRESET;
+      IDLE:         if (load_start) state_next = PRESET;
       PRESET:       state_next = RANGE_INT;
       RANGE_INT:    state_next = RANGE_STROBE;
       RANGE_STROBE: if (cmp && count < WINDOW_MAX) state_next = RANGE_INT;
@@ -93,6 +98,7 @@ module cal_search (
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       state      <= IDLE;
+      warm       <= 5'd0;
       count      <= 3'd0;
       window     <= 3'd1;
       trial      <= 6'd0;
@@ -107,6 +113,7 @@ module cal_search (
         IDLE: begin
           trial <= start_code;
           count <= 3'd0;
+          if (armed) warm <= warm + 5'd1;
         end
 
         PRESET: count <= 3'd1;

@@ -128,7 +128,7 @@ module tb_cal_search;
     int n;
     bit seen;
     seen = 1'b0;
-    for (n = 0; n < 6 && !seen; n++) begin
+    for (n = 0; n < 24 && !seen; n++) begin
       tick();
       seen = det_preset;
     end

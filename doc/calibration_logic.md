@@ -21,7 +21,7 @@ cal_search steps the notch bank to the code of least detected third-harmonic out
 
 ## Sequence
 
-A search begins on the third clock edge after CAL_EN rises, since the enable passes a two-stage synchroniser. C_HOLD is preset to VRNG while C_INT is cleared, then START is integrated one cycle at a time with a strobe after each. The window N is the last count for which the latch still found V_INT below VRNG, at least 1 and at most 4.
+The enable passes a two-stage synchroniser, and the search then waits 16 cycles (80 ns) for the detector, which CAL_EN powers up, to settle. START becomes the best code when the search begins, so a CAL_EN pulse shorter than that leaves the previous best code in the bank. C_HOLD is preset to VRNG while C_INT is cleared, then START is integrated one cycle at a time with a strobe after each. The window N is the last count for which the latch still found V_INT below VRNG, at least 1 and at most 4.
 
 Every evaluation then takes N + 3 cycles.
 

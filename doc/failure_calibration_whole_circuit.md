@@ -1,0 +1,18 @@
+# Calibration on the whole circuit
+
+The frontend bench runs cal_search in d_cosim against the transistor-level LNTA, notch, detector and latch at tt, with START four codes above the swept optimum (29). Each attempt below is one whole-circuit transient at tt, and the waveforms of C_INT, C_HOLD, CMP and CODE were read at every strobe.
+
+## Attempt 1: detector without a preamplifier
+Case: the search climbed from 33 to 41 and had not raised DONE when CAL_EN fell, so the bench failed. HRR3 at the code left in the bank (40) was 22.3 dB.
+Cause: the signal part of V_INT was about 13 mV at the optimum, so a 5 % code step was below the copy pedestal and the latch's error, and nearly every new code won.
+Fix: an RF preamplifier ahead of the squarer (doc/detector.md).
+
+## Attempt 2: detector with the preamplifier
+Case: the search measured START (33), lost at 34, lost at 32 and stopped at 33, a miss of 4 codes. HRR3 was still 27.4 dB, which is the case that the project's row calibration_transistors was added for.
+Cause: two faults. The detector is powered by CAL_EN and was still settling during ranging, so the first counts read far below the reset level and ranging chose the longest window. Every evaluation then drove C_INT into the top of its range, and the compressed readings differed by less than the latch's error. The replica quad's gates were also held at a DC bias, so the 3 f_LO common mode at the LNTA output, which the bank's parasitics make about as large as the differential residue near the optimum, was squared as if it were signal.
+Fix: cal_search waits 16 cycles (80 ns) after CAL_EN before it presets C_HOLD, and the replica gates are coupled from both preamplifier outputs, so the replica follows the input common mode and only the differential voltage is squared.
+
+## Attempt 3: warm-up and common-mode tracking, tried on a copy of the netlist
+Case: ranging now read 551, 627, 646 and 651 mV, so the window was again the longest, and the evaluations sat between 666 and 692 mV. The latch then preferred 34 and 35 over 33, and the search moved away from the optimum.
+Cause: the integrator's top (about 0.69 V at tt, set by the PMOS cascode's gate at 0.3 VDD) lies below VRNG (0.76 V), so ranging can never reach VRNG and every evaluation is compressed.
+Fix: the integrator's range and VRNG must be set together, with VRNG inside the linear range at every corner. This and the latch's decision bias are open, so calibration_transistors stays on the open-items list.
