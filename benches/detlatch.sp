@@ -90,8 +90,28 @@ xdet vdd vss inp inn en det_rst det_int det_hold det_preset vrng vint vhold ib d
 xlatch vdd vss vint vhold strobe cmp strongarm
 clatch cmp 0 5f
 
+* latch alone
+* Both inputs are sampled onto 220 fF, as VINT and VHOLD carry, and the difference
+* ramps by dv_step between strobes, so the k-th strobe compares dv_low + k*dv_step.
+* Its own supply keeps it out of det_ma.
+.param vcm_latch={0.4*vdd+0.1}
+.param dv_low=-1.5m
+.param dv_step=0.1m
+vlatch lvdd 0 {vdd}
+blp lsp 0 v={vcm_latch}+0.5*({dv_low}+{dv_step}*(time-1.6e-9)/5e-9)
+bln lsn 0 v={vcm_latch}-0.5*({dv_low}+{dv_step}*(time-1.6e-9)/5e-9)
+slp lsp lp lsample 0 sample_switch
+sln lsn ln lsample 0 sample_switch
+.model sample_switch sw vt={vdd/2} vh=0 ron=100 roff=1e12
+clp lp 0 220f
+cln ln 0 220f
+vlsample lsample 0 pulse(0 {vdd} 0.1n 30p 30p 1.45n 5n)
+vlstrobe lstrobe 0 pulse(0 {vdd} 2.5n 30p 30p 2.27n 5n)
+xlsweep lvdd vss lp ln lstrobe lcmp strongarm
+clcmp lcmp 0 5f
+
 .option method=gear reltol=1e-4
-.save v(vdd) v(vint) v(vhold) v(cmp) i(vdd)
+.save v(vdd) v(vint) v(vhold) v(cmp) i(vdd) v(lcmp)
 
 .control
 set num_threads=1
@@ -175,6 +195,29 @@ meas tran vint_zero find v(vint) at=$&ts5
 let vint_zero_mv = 1000*(vint_zero - reset_zero)
 let signal_opt_mv = vint_opt_mv - vint_zero_mv
 
+* latch decision error, from the first strobe that reads INP above INN
+let k = 0
+let flip = -1
+let glitches = 0
+while k lt 31
+  let tk = 5n*k + 4.9n
+  meas tran lcmp_level find v(lcmp) at=$&tk
+  if flip lt 0
+    if lcmp_level lt supply/2
+      let flip = k
+    end
+  else
+    if lcmp_level gt supply/2
+      let glitches = glitches + 1
+    end
+  end
+  let k = k + 1
+end
+if flip lt 0
+  let flip = 31.5
+end
+let latch_error_mv = 1000*(-1.5m + (flip - 0.5)*0.1m)
+
 let tfrom = 5n*4
 meas tran idd avg i(vdd) from=$&tfrom to=$&tend
 let idd_ua = -1e6*idd
@@ -191,6 +234,8 @@ echo "cmp_worse = $&cmp_worse"
 echo "reset_level_mv = $&reset_level_mv"
 echo "idd_ua = $&idd_ua"
 echo "det_ma = $&det_ma"
+echo "latch_error_mv = $&latch_error_mv"
+echo "latch_sweep_glitches = $&glitches"
 .endc
 
 .end

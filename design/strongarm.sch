@@ -76,54 +76,54 @@ C {lab_pin.sym} 620 240 0 0 {name=l42 lab=STROBE}
 C {lab_pin.sym} 660 210 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 660 240 0 0 {name=l44 lab=VDD}
 T {inner node precharge, no memory between strobes} 680 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 270 0 0 {name=l45 lab=Q}
-C {lab_pin.sym} 940 240 0 0 {name=l46 lab=QB}
-C {lab_pin.sym} 980 210 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 980 240 0 0 {name=l48 lab=VDD}
-T {nand, QB low sets} 1000 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 240 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 0 {name=l49 lab=Q}
-C {lab_pin.sym} 1260 240 0 0 {name=l50 lab=QN}
-C {lab_pin.sym} 1300 210 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1300 240 0 0 {name=l52 lab=VDD}
-T {nand} 1320 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 270 0 0 {name=ln1 lab=S1}
+C {lab_pin.sym} 940 240 0 0 {name=ln2 lab=QAB}
+C {lab_pin.sym} 980 210 0 0 {name=ln3 lab=VDD}
+C {lab_pin.sym} 980 240 0 0 {name=ln4 lab=VDD}
+T {nor, QAB high clears Q} 1000 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 240 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 0 {name=ln5 lab=Q}
+C {lab_pin.sym} 1260 240 0 0 {name=ln6 lab=QN}
+C {lab_pin.sym} 1300 210 0 0 {name=ln7 lab=S1}
+C {lab_pin.sym} 1300 240 0 0 {name=ln8 lab=VDD}
+T {nor, series pull-up doubled} 1320 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 210 0 0 {name=l53 lab=Q}
-C {lab_pin.sym} 1580 240 0 0 {name=l54 lab=QB}
-C {lab_pin.sym} 1620 270 0 0 {name=l55 lab=S1}
-C {lab_pin.sym} 1620 240 0 0 {name=l56 lab=VSS}
-T {nand stack} 1640 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 210 0 0 {name=ln9 lab=Q}
+C {lab_pin.sym} 1580 240 0 0 {name=ln10 lab=QAB}
+C {lab_pin.sym} 1620 270 0 0 {name=ln11 lab=VSS}
+C {lab_pin.sym} 1620 240 0 0 {name=ln12 lab=VSS}
+T {nor} 1640 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 240 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 210 0 0 {name=l57 lab=S1}
-C {lab_pin.sym} 1900 240 0 0 {name=l58 lab=QN}
-C {lab_pin.sym} 1940 270 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 1940 240 0 0 {name=l60 lab=VSS}
-T {nand stack} 1960 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 240 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 270 0 0 {name=l61 lab=QN}
-C {lab_pin.sym} 2220 240 0 0 {name=l62 lab=QA}
-C {lab_pin.sym} 2260 210 0 0 {name=l63 lab=VDD}
-C {lab_pin.sym} 2260 240 0 0 {name=l64 lab=VDD}
-T {nand, QA low resets} 2280 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 510 0 0 {name=l65 lab=QN}
-C {lab_pin.sym} -20 480 0 0 {name=l66 lab=Q}
-C {lab_pin.sym} 20 450 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 20 480 0 0 {name=l68 lab=VDD}
-T {nand} 40 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 210 0 0 {name=ln13 lab=Q}
+C {lab_pin.sym} 1900 240 0 0 {name=ln14 lab=QN}
+C {lab_pin.sym} 1940 270 0 0 {name=ln15 lab=VSS}
+C {lab_pin.sym} 1940 240 0 0 {name=ln16 lab=VSS}
+T {nor} 1960 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 240 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 270 0 0 {name=ln17 lab=S2}
+C {lab_pin.sym} 2220 240 0 0 {name=ln18 lab=QBB}
+C {lab_pin.sym} 2260 210 0 0 {name=ln19 lab=VDD}
+C {lab_pin.sym} 2260 240 0 0 {name=ln20 lab=VDD}
+T {nor, QBB high clears QN} 2280 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 0 {name=ln21 lab=QN}
+C {lab_pin.sym} -20 480 0 0 {name=ln22 lab=Q}
+C {lab_pin.sym} 20 450 0 0 {name=ln23 lab=S2}
+C {lab_pin.sym} 20 480 0 0 {name=ln24 lab=VDD}
+T {nor, series pull-up doubled} 40 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 450 0 0 {name=l69 lab=QN}
-C {lab_pin.sym} 300 480 0 0 {name=l70 lab=QA}
-C {lab_pin.sym} 340 510 0 0 {name=l71 lab=S2}
-C {lab_pin.sym} 340 480 0 0 {name=l72 lab=VSS}
-T {nand stack} 360 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 450 0 0 {name=ln25 lab=QN}
+C {lab_pin.sym} 300 480 0 0 {name=ln26 lab=QBB}
+C {lab_pin.sym} 340 510 0 0 {name=ln27 lab=VSS}
+C {lab_pin.sym} 340 480 0 0 {name=ln28 lab=VSS}
+T {nor} 360 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 450 0 0 {name=l73 lab=S2}
-C {lab_pin.sym} 620 480 0 0 {name=l74 lab=Q}
-C {lab_pin.sym} 660 510 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 660 480 0 0 {name=l76 lab=VSS}
-T {nand stack} 680 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 450 0 0 {name=ln29 lab=QN}
+C {lab_pin.sym} 620 480 0 0 {name=ln30 lab=Q}
+C {lab_pin.sym} 660 510 0 0 {name=ln31 lab=VSS}
+C {lab_pin.sym} 660 480 0 0 {name=ln32 lab=VSS}
+T {nor} 680 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 480 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 510 0 0 {name=l77 lab=CMP}
 C {lab_pin.sym} 940 480 0 0 {name=l78 lab=QN}
@@ -156,3 +156,27 @@ C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=CWB model=cparasitic C=2f spiceprefi
 C {lab_pin.sym} 0 690 0 0 {name=l95 lab=QB}
 C {lab_pin.sym} 0 750 0 0 {name=l96 lab=VSS}
 T {latch wiring} 40 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 720 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 750 0 0 {name=ln33 lab=QAB}
+C {lab_pin.sym} 300 720 0 0 {name=ln34 lab=QA}
+C {lab_pin.sym} 340 690 0 0 {name=ln35 lab=VDD}
+C {lab_pin.sym} 340 720 0 0 {name=ln36 lab=VDD}
+T {isolates QA from the state of the set-reset latch} 360 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 690 0 0 {name=ln37 lab=QAB}
+C {lab_pin.sym} 620 720 0 0 {name=ln38 lab=QA}
+C {lab_pin.sym} 660 750 0 0 {name=ln39 lab=VSS}
+C {lab_pin.sym} 660 720 0 0 {name=ln40 lab=VSS}
+T {strong pull-down, trips only once QA falls well below mid-supply} 680 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 750 0 0 {name=ln41 lab=QBB}
+C {lab_pin.sym} 940 720 0 0 {name=ln42 lab=QB}
+C {lab_pin.sym} 980 690 0 0 {name=ln43 lab=VDD}
+C {lab_pin.sym} 980 720 0 0 {name=ln44 lab=VDD}
+T {isolates QB from the state of the set-reset latch} 1000 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 720 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 0 {name=ln45 lab=QBB}
+C {lab_pin.sym} 1260 720 0 0 {name=ln46 lab=QB}
+C {lab_pin.sym} 1300 750 0 0 {name=ln47 lab=VSS}
+C {lab_pin.sym} 1300 720 0 0 {name=ln48 lab=VSS}
+T {strong pull-down, trips only once QB falls well below mid-supply} 1320 760 0 0 0.2 0.2 {}

@@ -16,6 +16,23 @@ dolmen-trap is a SAW-less receiver front end for IHP SG13G2 at 1.08 to 1.32 V an
 
 RESULTS_TABLE
 
+## Pins of dolmen_trap
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | RF input, driven from 100 ohm differential |
+| BWP, BWN | inout | ends of the bond wire; BWP is the cascode node XP, BWN is the bank's far plate |
+| LO0, LO90, LO180, LO270 | in | 25 % LO phases, rail to rail, held low during calibration |
+| IREF | in | 50 uA reference current, sunk by the core |
+| OUTIP, OUTIN, OUTQP, OUTQN | out | baseband outputs of the I and Q TIAs |
+| CAL_EN | in | calibration enable, powers the detector |
+| C0 to C5 | in | bank code from cal_search, switch on at 1 |
+| DRST, DINT, DHOLD, DPRESET, DSTROBE | in | detector and latch controls from cal_search |
+| CMP | out | latch result to cal_search, 1 when V_INT is below V_HOLD |
+
+Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 100 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search is described in doc/calibration_logic.md and the detector in doc/detector.md.
+
 ## Use
 
 Two commands do all the set-up and checking. Both need the tools listed below on the PATH and the PDK under `PDK_ROOT`.

@@ -39,7 +39,9 @@ The integrator is linear from VRST to about 0.77 V at 1.08 V, where the steered 
 
 ## Latch
 
-The StrongARM has NMOS inputs (8 um / 0.5 um), precharge on both output and inner nodes, and a NAND set-reset latch. CMP is 1 when INP (VINT) is below INN (VHOLD) at the rising edge of STROBE and holds until the next rising edge. cal_search raises STROBE only in the second half of the strobe cycle, so VINT has settled and the kickback has decayed before the copy cycle.
+The StrongARM has NMOS inputs (8 um / 0.5 um) and precharge on both output and inner nodes. QA and QB each drive one inverter with a strong pull-down, and the two inverters drive a NOR set-reset latch. QA and QB thus carry the same load whatever the stored result, so the latch has no memory of its previous decision. CMP is 1 when INP (VINT) is below INN (VHOLD) at the rising edge of STROBE and holds until the next rising edge. cal_search raises STROBE only in the second half of the strobe cycle, so VINT has settled and the kickback has decayed before the copy cycle.
+
+The testbench also runs the latch alone, with each input sampled onto 220 fF as VINT and VHOLD are, at a common mode of 0.4 VDD + 0.1 V near the low end of the integrator's range. The input difference is stepped from -1.5 mV to +1.5 mV in 0.1 mV steps, one strobe a step, and latch_error_mv is the difference at which CMP first falls to 0, taken halfway between the two steps. latch_sweep_glitches counts readings of 1 after that point.
 
 ## Results
 
@@ -48,18 +50,21 @@ From the schematic, `signoff sim signoff/frontend.toml detlatch --corner CORNER`
 | Figure | Target | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | n_window | 1 to 4 | 3 | 4 | 4 | 1 |
-| vhold_minus_vint_mv | under 1 | 1.25 | 4.97 | 3.07 | -2.34 |
-| vint_start_mv | 350 to 700 | 284 | 74 | 264 | 232 |
-| vint_opt_mv | at least 120 | 240 | 50 | 213 | 190 |
-| signal_opt_mv | several tens | 78 | 50 | 100 | 126 |
-| step_mv (5 % step) | over 3 | 4.2 | 2.8 | 4.7 | 7.7 |
+| vhold_minus_vint_mv | under 1 | 1.24 | 5.07 | 3.25 | -2.43 |
+| vint_start_mv | 350 to 700 | 284 | 74 | 264 | 231 |
+| vint_opt_mv | at least 120 | 240 | 50 | 212 | 190 |
+| signal_opt_mv | several tens | 79 | 50 | 100 | 125 |
+| step_mv (5 % step) | over 3 | 4.1 | 2.6 | 4.5 | 6.6 |
 | cmp_better | 1 | 1 | 1 | 1 | 1 |
-| cmp_worse | 0 | 1 | 1 | 1 | 0 |
+| cmp_worse | 0 | 0 | 0 | 0 | 0 |
 | det_ma | below about 2 | 2.05 | 1.68 | 1.57 | 2.46 |
+| latch_error_mv | near 0 | 0.05 | 0.05 | 0.05 | 0.05 |
 
-The signal part of V_INT at the optimum is now 50 to 126 mV, against 9 to 17 mV in the previous cut, and a 5 % step moves V_INT by 2.8 to 7.7 mV. The no-input reading stays positive at every corner, from 0.7 mV at slow to 161 mV at tt. V_INT at START stays below the plan's 350 mV everywhere. The window between VRST and VRNG is 252 mV at 1.08 V, because the linear range is only about 0.34 V there, and at slow even four cycles reach only 74 mV, so N = 4 caps the reading. The supply current exceeds 2 mA at tt (2.05 mA) and fast (2.46 mA), mostly in the preamplifier. Only fast resolves both comparisons. At tt, slow and slow_cold the latch decides wrongly in the cmp_worse case. At tt the same readings taken from the waveforms show VINT 5.3 mV above VHOLD while CMP reports it below. The strobe kicks VINT down by about 50 mV, and through the buffer's feedback input the kick pulls C_INT down by about 3 mV while the latch regenerates (0.3 ns after the strobe), so VINT stays low for the decision. The latch therefore favours 1 by more than 5 mV, which is above the 5 % step and above the 3 mV budget for offset and pedestal together. The copy pedestal itself (vhold_minus_vint_mv) meets its 1 mV limit at no corner, and it moves from -2.3 mV at fast to 5.0 mV at slow because the charges of the two switch halves change with level and corner in opposite directions.
+The detector is the same as in the previous cut, and its readings agree with that cut's within a few tenths of a millivolt. The latch alone flips between 0 and +0.1 mV of input difference at every corner (latch_error_mv is the midpoint of that step), with no reading of 1 after the flip. Both comparisons are now right at every corner. The wrong cmp_worse readings of the previous cut came mainly from the set-reset latch, whose load on QA and QB depended on the stored result, so the StrongARM favoured its previous decision by more than 2 mV (see the failure note on the set-reset latch). Note that the testbench has no mismatch, so this is the systematic error only.
 
-Two remedies were tried and dropped (see the failure notes). A 2 kohm resistor between the buffer and VINT kept the kick off C_INT, but VINT then rose 8 to 12 mV during the copy cycle, and the copy carried the rise onto C_HOLD. Raising both capacitors to 440 fF halved the kick, but the buffer then still crept 4 to 7 mV after the strobe, so the held value exceeded the compared one by as much. A buffer whose feedback input is not the node that the latch kicks (a separate replica output for the latch, or a sample switch on VINT opened at the end of DET_INT) is the next step.
+The copy pedestal is unchanged and misses its 1 mV limit at every corner. It moves from -2.4 mV at fast to 5.1 mV at slow, because the charges of the two switch halves change with level and corner in opposite directions. At slow the pedestal (5.1 mV) exceeds the 5 % step (2.6 mV), yet cmp_worse reads 0 there. vhold_minus_vint_mv is taken in the evaluation that repeats the optimum, not in the cmp_worse evaluation, and the margin of the slow comparison was not traced further, so that result is not to be relied on. The kick of the strobe still reaches C_INT through the buffer's feedback input, but with the latch free of its memory it no longer decides the comparison at these steps. The no-input reading stays positive at every corner, and V_INT at START stays below the plan's 350 mV everywhere, because the window between VRST and VRNG is 252 mV at 1.08 V. The supply current exceeds 2 mA at tt and fast, mostly in the preamplifier.
+
+Three remedies for the pedestal and the kick were tried and dropped (see the failure notes). A 2 kohm resistor between the buffer and VINT kept the kick off C_INT, but VINT then rose 8 to 12 mV during the copy cycle, and the copy carried the rise onto C_HOLD. Raising both capacitors to 440 fF halved the kick, but the buffer then still crept 4 to 7 mV after the strobe. A compare sample of the buffer output on VINT, built as a copy of the copy switch and opened by an RC delay after DET_INT falls, matched the pedestal to within 1 mV at tt but failed at the other corners. The buffer does not settle from the step that the cascode steering leaves on C_INT within a delay that also suits slow, and the held copy drifts by about 1 mV an evaluation at 85 C. A buffer that settles within about 1 ns at every corner, or a cancelled steering step, is needed before matched sampling paths can remove the pedestal.
 
 ## Limits
 
@@ -69,4 +74,4 @@ An auto-zero fits inside the existing phases. During the DET_RST cycle of every 
 
 Thermal noise of the squarer devices, integrated over N = 2 cycles, is estimated from 4kT(2/3)g_m at about 10 mV rms on C_INT in the previous cut. With the signal 6.5 times larger it is now a fifth to a tenth of the signal at the optimum, still comparable with the 5 % step. This is a hand estimate, since ngspice transients carry no device noise.
 
-The latch offset was not simulated with mismatch. From the same coefficient its input pair alone gives about 2.8 mV rms, over the 3 mV (3 sigma) budget for offset and pedestal together.
+The latch offset was not simulated with mismatch. From the same coefficient its input pair alone gives about 2.8 mV rms, over the 3 mV (3 sigma) budget for offset and pedestal together. The sweep in the testbench measures the systematic part only.
