@@ -223,7 +223,9 @@ meas tran idd avg i(vdd) from=$&tfrom to=$&tend
 let idd_ua = -1e6*idd
 let det_ma = -1e3*idd
 
+let copy_error_mv = abs(vhold_minus_vint_mv)
 echo "vhold_minus_vint_mv = $&vhold_minus_vint_mv"
+echo "copy_error_mv = $&copy_error_mv"
 echo "vint_start_mv = $&vint_start_mv"
 echo "vint_opt_mv = $&vint_opt_mv"
 echo "vint_zero_mv = $&vint_zero_mv"

@@ -129,13 +129,13 @@ C {lab_pin.sym} 1300 480 0 0 {name=l68 lab=VSS}
 T {squarer, about 75 uA near threshold for the largest curvature} 1320 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=MR1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l69 lab=DR}
-C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=IB}
+C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=GR}
 C {lab_pin.sym} 1620 510 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 480 0 0 {name=l72 lab=VSS}
-T {replica of MS1, separate instance for its own mismatch} 1640 520 0 0 0.2 0.2 {}
+T {replica of MS1 on GR, separate instance for its own mismatch} 1640 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 480 0 0 {name=MR2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 450 0 0 {name=l73 lab=DR}
-C {lab_pin.sym} 1900 480 0 0 {name=l74 lab=IB}
+C {lab_pin.sym} 1900 480 0 0 {name=l74 lab=GR}
 C {lab_pin.sym} 1940 510 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1940 480 0 0 {name=l76 lab=VSS}
 T {replica of MS2, separate instance for its own mismatch} 1960 520 0 0 0.2 0.2 {}
@@ -539,3 +539,19 @@ C {sg13g2_pr/cap_cmim.sym} 1280 3120 0 0 {name=CVINT model=cap_cmim w=12u l=12u 
 C {lab_pin.sym} 1280 3090 0 0 {name=l3101 lab=VINT}
 C {lab_pin.sym} 1280 3150 0 0 {name=l3102 lab=VSS}
 T {matches C_HOLD, so the latch kicks both inputs alike} 1320 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 3400 0 0 {name=CCRP model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 3370 0 0 {name=l3201 lab=AP}
+C {lab_pin.sym} 1280 3430 0 0 {name=l3202 lab=GR}
+T {as CCP, the replica gates follow the input common mode so only the difference is squared} 1320 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3400 0 0 {name=CCRN model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3370 0 0 {name=l3203 lab=AN}
+C {lab_pin.sym} 1600 3430 0 0 {name=l3204 lab=GR}
+T {as CCN} 1640 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 3400 0 0 {name=RGR w=1u l=9.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 3370 0 0 {name=l3205 lab=IB}
+C {lab_pin.sym} 1920 3430 0 0 {name=l3206 lab=GR}
+T {half of RGP, feeds two gates and two caps with the same time constant} 1960 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 3400 0 0 {name=CWR model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2240 3370 0 0 {name=l3207 lab=GR}
+C {lab_pin.sym} 2240 3430 0 0 {name=l3208 lab=VSS}
+T {replica gate route} 2280 3440 0 0 0.2 0.2 {}
