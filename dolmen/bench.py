@@ -35,8 +35,9 @@ def preamble(corner, title):
         f".include {STDCELLS}",
         f".include {ROOT}/design/tia.spice",
         f".include {ROOT}/design/frontend.spice",
-        # trapezoidal at reltol 1e-3 runs the whole-circuit transient three times faster than gear at 1e-4
-        ".option reltol=1e-3",
+        # gear at reltol 1e-3 runs the whole-circuit transient three times faster than at 1e-4;
+        # trapezoidal stopped on a timestep too small at fast
+        ".option method=gear reltol=1e-3",
         f".param vdd={corner.vdd}",
         "",
     ])

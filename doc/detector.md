@@ -10,7 +10,7 @@ INP and INN are coupled through 150 fF MIM capacitors onto two 20 um / 0.13 um N
 
 ### Squarer and integrator
 
-The preamplifier outputs are coupled through 120 fF onto the gates of two squarer devices (40 um / 0.13 um) whose drains are joined, so their summed current rises with the square of the differential swing and the fundamental cancels at the drain. A replica pair of the same size, with its gates on the IB diode, carries the same standing current with no signal. Both pairs are biased near threshold, where the curvature per unit current is largest (about 76 uA a device at tt).
+The preamplifier outputs are coupled through 120 fF onto the gates of two squarer devices (40 um / 0.13 um) whose drains are joined, so their summed current rises with the square of the differential swing and the fundamental cancels at the drain. A replica pair of the same size carries the same standing current with no differential signal. Its gates (GR) are biased from the IB diode and coupled through 120 fF from each preamplifier output, so they follow the common mode of the two outputs. The bank's parasitics make a 3 f_LO common mode at the LNTA output about as large as the differential residue near the optimum, and the preamplifier has no tail, so a replica held at a DC bias would leave the squarer responding to that common mode as well. Both pairs are biased near threshold, where the curvature per unit current is largest (about 76 uA a device at tt).
 
 The squarer current passes an NMOS cascode into a cascoded PMOS mirror. The mirror returns nine tenths of it into the replica drain and one tenth into a steered output, so the replica cascode carries the other tenth plus the difference current. Note that the whole change of the squarer current reaches C_INT, whatever the split, since the replica current is fixed. The split only sets the standing current that is steered (15 uA a side). The signal cascode is ten 2 um fingers and each replica cascode is one 2 um finger, so their thresholds track and the two drains match. Both steered currents are switched, by the gates of small cascodes, between C_INT (while DET_INT is high) and a dump held at mid-supply by its own divider.
 
@@ -49,20 +49,22 @@ From the schematic, `signoff sim signoff/frontend.toml detlatch --corner CORNER`
 
 | Figure | Target | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| n_window | 1 to 4 | 3 | 4 | 4 | 1 |
-| vhold_minus_vint_mv | under 1 | 1.24 | 5.07 | 3.25 | -2.43 |
-| vint_start_mv | 350 to 700 | 284 | 74 | 264 | 231 |
-| vint_opt_mv | at least 120 | 240 | 50 | 212 | 190 |
-| signal_opt_mv | several tens | 79 | 50 | 100 | 125 |
-| step_mv (5 % step) | over 3 | 4.1 | 2.6 | 4.5 | 6.6 |
+| n_window | 1 to 4 | 4 | 4 | 4 | 4 |
+| vhold_minus_vint_mv | under 1 | 1.94 | 5.21 | 4.02 | 1.09 |
+| vint_start_mv | 350 to 700 | 173 | 22 | 81 | 279 |
+| vint_opt_mv | at least 120 | 162 | 17 | 67 | 257 |
+| signal_opt_mv | several tens | 23 | 11 | 27 | 46 |
+| step_mv (5 % step) | over 3 | 1.16 | 0.55 | 1.38 | 2.35 |
 | cmp_better | 1 | 1 | 1 | 1 | 1 |
-| cmp_worse | 0 | 0 | 0 | 0 | 0 |
-| det_ma | below about 2 | 2.05 | 1.68 | 1.57 | 2.46 |
+| cmp_worse | 0 | 0 | 1 | 1 | 0 |
+| det_ma | below about 2 | 2.05 | 1.67 | 1.54 | 2.46 |
 | latch_error_mv | near 0 | 0.05 | 0.05 | 0.05 | 0.05 |
 
-The detector is the same as in the previous cut, and its readings agree with that cut's within a few tenths of a millivolt. The latch alone flips between 0 and +0.1 mV of input difference at every corner (latch_error_mv is the midpoint of that step), with no reading of 1 after the flip. Both comparisons are now right at every corner. The wrong cmp_worse readings of the previous cut came mainly from the set-reset latch, whose load on QA and QB depended on the stored result, so the StrongARM favoured its previous decision by more than 2 mV (see the failure note on the set-reset latch). Note that the testbench has no mismatch, so this is the systematic error only.
+These figures are from the runs with the replica gates on GR. The extra 120 fF on each preamplifier output lowers the preamplifier's gain at 3 GHz, and the signal at the optimum fell by three to five times against the cut with the replica on the IB diode (79, 50, 100 and 125 mV). cmp_worse is wrong at slow and slow_cold, where the 5 % step is smaller than the copy pedestal, and both the pedestal and the preamplifier's gain are open items.
 
-The copy pedestal is unchanged and misses its 1 mV limit at every corner. It moves from -2.4 mV at fast to 5.1 mV at slow, because the charges of the two switch halves change with level and corner in opposite directions. At slow the pedestal (5.1 mV) exceeds the 5 % step (2.6 mV), yet cmp_worse reads 0 there. vhold_minus_vint_mv is taken in the evaluation that repeats the optimum, not in the cmp_worse evaluation, and the margin of the slow comparison was not traced further, so that result is not to be relied on. The kick of the strobe still reaches C_INT through the buffer's feedback input, but with the latch free of its memory it no longer decides the comparison at these steps. The no-input reading stays positive at every corner, and V_INT at START stays below the plan's 350 mV everywhere, because the window between VRST and VRNG is 252 mV at 1.08 V. The supply current exceeds 2 mA at tt and fast, mostly in the preamplifier.
+The latch alone flips between 0 and +0.1 mV of input difference at every corner (latch_error_mv is the midpoint of that step), with no reading of 1 after the flip. With the latch fixed and before the replica moved to GR, both comparisons were right at every corner. The wrong cmp_worse readings of the previous cut came mainly from the set-reset latch, whose load on QA and QB depended on the stored result, so the StrongARM favoured its previous decision by more than 2 mV (see the failure note on the set-reset latch). Note that the testbench has no mismatch, so this is the systematic error only.
+
+The copy pedestal is unchanged and misses its 1 mV limit at every corner. It moves from -2.4 mV at fast to 5.1 mV at slow, because the charges of the two switch halves change with level and corner in opposite directions. The kick of the strobe still reaches C_INT through the buffer's feedback input, but with the latch free of its memory it no longer decides the comparison at these steps. The no-input reading stays positive at every corner, and V_INT at START stays below the plan's 350 mV everywhere, because the window between VRST and VRNG is 252 mV at 1.08 V. The supply current exceeds 2 mA at tt and fast, mostly in the preamplifier.
 
 Three remedies for the pedestal and the kick were tried and dropped (see the failure notes). A 2 kohm resistor between the buffer and VINT kept the kick off C_INT, but VINT then rose 8 to 12 mV during the copy cycle, and the copy carried the rise onto C_HOLD. Raising both capacitors to 440 fF halved the kick, but the buffer then still crept 4 to 7 mV after the strobe. A compare sample of the buffer output on VINT, built as a copy of the copy switch and opened by an RC delay after DET_INT falls, matched the pedestal to within 1 mV at tt but failed at the other corners. The buffer does not settle from the step that the cascode steering leaves on C_INT within a delay that also suits slow, and the held copy drifts by about 1 mV an evaluation at 85 C. A buffer that settles within about 1 ns at every corner, or a cancelled steering step, is needed before matched sampling paths can remove the pedestal.
 

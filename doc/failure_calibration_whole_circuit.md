@@ -12,7 +12,6 @@ Case: the search measured START (33), lost at 34, lost at 32 and stopped at 33, 
 Cause: two faults. The detector is powered by CAL_EN and was still settling during ranging, so the first counts read far below the reset level and ranging chose the longest window. Every evaluation then drove C_INT into the top of its range, and the compressed readings differed by less than the latch's error. The replica quad's gates were also held at a DC bias, so the 3 f_LO common mode at the LNTA output, which the bank's parasitics make about as large as the differential residue near the optimum, was squared as if it were signal.
 Fix: cal_search waits 16 cycles (80 ns) after CAL_EN before it presets C_HOLD, and the replica gates are coupled from both preamplifier outputs, so the replica follows the input common mode and only the differential voltage is squared.
 
-## Attempt 3: warm-up and common-mode tracking, tried on a copy of the netlist
-Case: ranging now read 551, 627, 646 and 651 mV, so the window was again the longest, and the evaluations sat between 666 and 692 mV. The latch then preferred 34 and 35 over 33, and the search moved away from the optimum.
-Cause: the integrator's top (about 0.69 V at tt, set by the PMOS cascode's gate at 0.3 VDD) lies below VRNG (0.76 V), so ranging can never reach VRNG and every evaluation is compressed.
-Fix: the integrator's range and VRNG must be set together, with VRNG inside the linear range at every corner. This and the latch's decision bias are open, so calibration_transistors stays on the open-items list.
+## Attempt 3: warm-up, common-mode tracking and the mended latch
+Case: with the warm-up, the replica gates coupled from both preamplifier outputs and the StrongARM of doc/failure_latch_hysteresis.md, the search at tt measured START (33), lost at 34, then stepped down through 32 to 28 and stopped when 27 lost. It left code 28, one code from the swept optimum. This was first run on a copy of the netlist (build/work, not kept), and the frontend bench's own run at tt is in the README.
+Ranging still reads 549, 625, 645 and 651 mV, so the window is the longest and the evaluations sit near the top of the integrator (650 to 675 mV), where the readings are compressed. The integrator's top at tt (about 0.69 V, set by the PMOS cascode's gate at 0.3 VDD) lies below VRNG (0.76 V), so ranging cannot reach VRNG. A run with VRNG moved to VDD/2 chose a window of one cycle, and the search stopped at 32, three codes away, so VRNG stays at 19/30 of VDD until the integrator's range is widened.
