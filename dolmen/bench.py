@@ -35,9 +35,10 @@ def preamble(corner, title):
         f".include {STDCELLS}",
         f".include {ROOT}/design/tia.spice",
         f".include {ROOT}/design/frontend.spice",
-        # gear at reltol 1e-3 runs the whole-circuit transient three times faster than at 1e-4;
-        # trapezoidal stopped on a timestep too small at fast
-        ".option method=gear reltol=1e-3",
+        # gear at reltol 1e-3 runs the whole-circuit transient three times faster than at 1e-4.
+        # At fast both methods stopped on a timestep too small near 250 ns until every node
+        # got 1 Tohm to ground.
+        ".option method=gear reltol=1e-3 rshunt=1e12",
         f".param vdd={corner.vdd}",
         "",
     ])
