@@ -1,11 +1,11 @@
-"""Prints the README's table of results from a signoff run's spec/values.csv."""
-import csv
+"""Prints the README's table of results from the run folders of a whole signoff run."""
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
-VIEWS = {"schematic": "schematic", "model": "model"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def rows():
@@ -15,31 +15,31 @@ def rows():
     return found
 
 
-def limit(row):
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    return f"at most {row['max']:g}"
-
-
-def main(values_path):
+def figures(folder):
     values = {}
-    with open(values_path) as handle:
-        for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | View |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name in ("command.log", "run.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip('"'))
+                if match:
+                    values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def main(spec_folder):
+    spec_folder = Path(spec_folder)
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
     for row in rows():
-        cells, views = [], set()
+        bench, name = row["figure"].split(".", 1)
+        cells = []
         for corner in CORNERS:
-            found = values.get((row["name"], corner))
-            if found:
-                cells.append(f"{found[0]:.4g}")
-                views.add(found[1])
-            else:
-                cells.append("")
-        view = ", ".join(sorted(views)) if views else "not measured"
-        stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {row['name']}{stretch} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {view} |")
+            value = figures(spec_folder / bench / corner).get(name)
+            cells.append("" if value is None else f"{value:.4g}")
+        bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {label} | {bound} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
