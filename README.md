@@ -92,7 +92,7 @@ Two commands do all the set-up and checking. Both need the tools listed below on
 
 `signoff` is a tool the project needs: it is the sign-off command of this machine (`signoff help`), and it judges every figure against the specification's limits in `signoff/frontend.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Until then its verdict is SIGNOFF OPEN, with every unmet row, cell and fault in `signoff/pending`.
 
-Other tools: ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, Python 3 with NumPy and pytest.
+Other tools: ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, Python 3 with NumPy and pytest, and matplotlib for tools/plots.py only.
 
 ## Layout of the repository
 
@@ -105,3 +105,5 @@ Other tools: ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice'
 | tests/ | tests of the measurement code, the directed logic test and the cosimulation check |
 | doc/ | design notes, the design review table and one note for each design failure |
 | signoff/ | the sign-off configuration, the locked limits and the open-items list |
+
+The leaf schematics place every device on a grid and connect it by a net label on each pin, with the reason for its size in a text beside it. They were first laid out by short scripts that are not kept, and they are maintained as schematics. tools/ holds the two generators of committed files: plots.py (the PNG plots in doc/) and results_table.py (the table above).
