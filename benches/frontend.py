@@ -3,8 +3,9 @@ import sys
 import numpy as np
 
 from dolmen import measure, spice
-from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, ROOT,
-                          Corner, bond_wire, code_sources, lo_drive, lo_held_low, preamble, supplies, top)
+from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, Corner,
+                          bond_wire, input_resistors, lo_drive, preamble, supplies, sweep, top)
+from dolmen.cosim import logic_block
 
 INDUCTANCE = 1.5e-9
 START_OFFSET = 4
@@ -15,28 +16,6 @@ CAL_END = 460e-9
 SETTLE = 30e-9
 COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "d0", "d1", "d2", "d3", "d4", "d5", "done",
            "lo0", "ilo0", "lo90", "ilo90", "lo180", "ilo180", "lo270", "ilo270"]
-
-
-def sweep(corner, inductance, name="sweep"):
-    """Detected differential output at f_LO and 3 f_LO for every code, mixer open as in calibration."""
-    vdd = corner.vdd
-    steps = []
-    for code in range(64):
-        steps += [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
-        steps += ["ac lin 3 1e9 3e9", f"wrdata {name}.txt mag(v(xfe.outp)-v(xfe.outn))", "destroy all"]
-    deck = preamble(corner, f"* {name}: LNTA, bond wire and bank over the codes") + supplies() \
-        + bond_wire(inductance) + lo_held_low() + code_sources(0) \
-        + "vcal_en cal_en 0 {vdd}\n" \
-        + "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dhold", "dpreset", "dstrobe")) \
-        + "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180\nrsp sp inp 50\nrsn sn inn 50\n" \
-        + top() + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
-    spice.run(deck, corner.folder, name)
-    frequency, magnitude = spice.read_table(corner.folder / f"{name}.txt", 1)
-    if len(frequency) != 192:
-        raise spice.SimulationError(f"{name}: {len(frequency)} of 192 points")
-    fundamental = magnitude[0::3, 0]
-    third = magnitude[2::3, 0]
-    return fundamental, third
 
 
 def tia_response(corner):
@@ -62,12 +41,10 @@ def stimulus():
                   f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*(time-{CAL_END:g}))*{gate_run}"
                   f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*(time-{CAL_END:g}))*{gate_run}")
     return (f"bsp sp 0 v = {expression}\n"
-            f"bsn sn 0 v = -({expression})\n"
-            "rsp sp inp 50\nrsn sn inn 50\n")
+            f"bsn sn 0 v = -({expression})\n" + input_resistors())
 
 
 def logic(start_code):
-    from dolmen.cosim import logic_block
     return logic_block(start_code, clock=CLOCK, reset_end=RESET_END, cal_start=CAL_START, cal_end=CAL_END)
 
 
@@ -104,7 +81,6 @@ def main():
     v_in = column["vinp"] - column["vinn"]
     v_out = column["voutip"] - column["voutin"]
     wanted_in = measure.tone(time, v_in, WANTED, start, WINDOW, points=32768)
-    third_in = measure.tone(time, v_in, THIRD, start, WINDOW, points=32768)
     wanted_out = measure.tone(time, v_out, WANTED - F_LO, start, WINDOW)
     third_out = measure.tone(time, v_out, THIRD - 3 * F_LO, start, WINDOW)
     source = TONE_AMPLITUDE

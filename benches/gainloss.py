@@ -1,9 +1,9 @@
 import sys
 
 from dolmen import measure, spice
-from dolmen.bench import (F_LO, TONE_AMPLITUDE, WANTED, WINDOW, Corner, bond_wire, code_sources, lo_drive,
-                          open_branch, preamble, supplies, top)
-from frontend import sweep
+from dolmen.bench import (F_LO, TONE_AMPLITUDE, WANTED, WINDOW, Corner, bond_wire, code_sources,
+                          detector_controls, input_resistors, lo_drive, open_branch, preamble, supplies, sweep,
+                          top)
 
 SETTLE = 30e-9
 INDUCTANCES = (1.5e-9, 1.2e-9)
@@ -12,11 +12,10 @@ INDUCTANCES = (1.5e-9, 1.2e-9)
 def gain(corner, branch, code, name):
     stop = SETTLE + WINDOW
     deck = preamble(corner, f"* {name}: conversion gain at the fundamental") + supplies() + branch \
-        + lo_drive(0) + code_sources(code) + "vcal_en cal_en 0 0\n" \
-        + "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dhold", "dpreset", "dstrobe")) \
+        + lo_drive(0) + code_sources(code) + detector_controls(False) \
         + f"vsp sp 0 sin(0 {TONE_AMPLITUDE / 2:g} {WANTED:g})\n" \
         + f"vsn sn 0 sin(0 {-TONE_AMPLITUDE / 2:g} {WANTED:g})\n" \
-        + "rsp sp inp 50\nrsn sn inn 50\n" + top() \
+        + input_resistors() + top() \
         + f".tran 5p {stop:g}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
         + "save v(inp) v(inn) v(outip) v(outin)\nrun\n" \
         + f"wrdata {name}.txt v(inp) v(inn) v(outip) v(outin)\n.endc\n.end\n"

@@ -2,6 +2,8 @@ import math
 import os
 from pathlib import Path
 
+from dolmen import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -24,7 +26,6 @@ class Corner:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
 
 
 def preamble(corner, title):
@@ -95,5 +96,41 @@ def top(codes="c0 c1 c2 c3 c4 c5", control="drst dint dhold dpreset dstrobe", cm
             "cl_ip outip 0 1p\ncl_in outin 0 1p\ncl_qp outqp 0 1p\ncl_qn outqn 0 1p\n")
 
 
+def bit_sources(prefix, node, code, suffix=""):
+    """Six DC sources that put a code on nodes {node}0{suffix} to {node}5{suffix}, least significant first."""
+    return "".join(f"v{prefix}{bit} {node}{bit}{suffix} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n"
+                   for bit in range(6))
+
+
 def code_sources(code):
-    return "".join(f"vc{bit} c{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(6))
+    return bit_sources("c", "c", code)
+
+
+def input_resistors():
+    # 50 ohm each side, 100 ohm differential
+    return "rsp sp inp 50\nrsn sn inn 50\n"
+
+
+def detector_controls(enabled):
+    return f"vcal_en cal_en 0 {'{vdd}' if enabled else 0}\n" + \
+        "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dhold", "dpreset", "dstrobe"))
+
+
+def sweep(corner, inductance, name="sweep"):
+    """Detected differential output at f_LO and 3 f_LO for every code, mixer open as in calibration."""
+    vdd = corner.vdd
+    steps = []
+    for code in range(64):
+        steps += [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        steps += ["ac lin 3 1e9 3e9", f"wrdata {name}.txt mag(v(xfe.outp)-v(xfe.outn))", "destroy all"]
+    deck = preamble(corner, f"* {name}: LNTA, bond wire and bank over the codes") + supplies() \
+        + bond_wire(inductance) + lo_held_low() + code_sources(0) + detector_controls(True) \
+        + "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180\n" + input_resistors() \
+        + top() + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
+    spice.run(deck, corner.folder, name)
+    frequency, magnitude = spice.read_table(corner.folder / f"{name}.txt", 1)
+    if len(frequency) != 192:
+        raise spice.SimulationError(f"{name}: {len(frequency)} of 192 points")
+    fundamental = magnitude[0::3, 0]
+    third = magnitude[2::3, 0]
+    return fundamental, third

@@ -1,4 +1,4 @@
-from dolmen.bench import ROOT
+from dolmen.bench import ROOT, bit_sources
 
 LIBRARY = ROOT / "build/cosim/cal_cosim.so"
 OUTPUTS = "done strobe preset hold int rst c5 c4 c3 c2 c1 c0"
@@ -9,14 +9,13 @@ def logic_block(start_code, clock, reset_end, cal_start, cal_end):
     """cal_search in d_cosim: analog pins in through adc_bridge, out through dac_bridge into the pins' buffers."""
     if not LIBRARY.exists():
         raise SystemExit(f"{LIBRARY} is missing: run make cosim")
-    starts = "".join(f"vsc{bit} sc{bit}_a 0 {{{'vdd' if start_code >> bit & 1 else 0}}}\n" for bit in range(6))
     digital_out = " ".join(f"q_{name}" for name in OUTPUTS.split())
     return (
         f"vclk clk_a 0 pulse(0 {{vdd}} {clock / 2:g} 30p 30p {clock / 2 - 30e-12:g} {clock:g})\n"
         f"vrst rst_n_a 0 pwl(0 0 {reset_end:g} 0 {reset_end + 30e-12:g} {{vdd}})\n"
         f"vcal_en cal_en 0 pwl(0 0 {cal_start:g} 0 {cal_start + 30e-12:g} {{vdd}} "
         f"{cal_end:g} {{vdd}} {cal_end + 30e-12:g} 0)\n"
-        + starts +
+        + bit_sources("sc", "sc", start_code, "_a") +
         "ain [cmp sc5_a sc4_a sc3_a sc2_a sc1_a sc0_a cal_en rst_n_a clk_a]\n"
         "+ [cmp_l sc5 sc4 sc3 sc2 sc1 sc0 cal_en_l rst_n clk] to_digital\n"
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p\n"
