@@ -3,11 +3,12 @@
 //
 // | din bit | signal     |   | dout bit | signal     |
 // |---------|------------|---|----------|------------|
-// | 9       | cmp        |   | 11       | done       |
-// | 8..3    | start_code |   | 10       | strobe     |
-// | 2       | cal_en     |   | 9        | det_preset |
-// | 1       | rst_n      |   | 8        | det_hold   |
-// | 0       | clk        |   | 7        | det_int    |
+// | 9       | cmp        |   | 12       | done       |
+// | 8..3    | start_code |   | 11       | strobe     |
+// | 2       | cal_en     |   | 10       | det_az     |
+// | 1       | rst_n      |   | 9        | det_preset |
+// | 0       | clk        |   | 8        | det_sel    |
+// |         |            |   | 7        | det_int    |
 // |         |            |   | 6        | det_rst    |
 // |         |            |   | 5..0     | code       |
 //
@@ -15,11 +16,11 @@
 // wrapper keeps exactly one input vector and one output vector.
 module cal_cosim (
     input  logic [9:0]  din,
-    output logic [11:0] dout
+    output logic [12:0] dout
 );
 
   logic [5:0] code;
-  logic       det_rst, det_int, det_hold, det_preset, strobe, done;
+  logic       det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
 
   cal_search search (
       .clk       (din[0]),
@@ -30,12 +31,13 @@ module cal_cosim (
       .code      (code),
       .det_rst   (det_rst),
       .det_int   (det_int),
-      .det_hold  (det_hold),
+      .det_sel   (det_sel),
       .det_preset(det_preset),
+      .det_az    (det_az),
       .strobe    (strobe),
       .done      (done)
   );
 
-  assign dout = {done, strobe, det_preset, det_hold, det_int, det_rst, code};
+  assign dout = {done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
 
 endmodule

@@ -1,4 +1,7 @@
-module cal_search (
+module cal_search #(
+    parameter int WARMUP    = 16,
+    parameter int AZ_CYCLES = 4
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_en,
@@ -7,30 +10,27 @@ module cal_search (
     output logic [5:0] code,
     output logic       det_rst,
     output logic       det_int,
-    output logic       det_hold,
+    output logic       det_sel,
     output logic       det_preset,
+    output logic       det_az,
     output logic       strobe,
     output logic       done
 );
 
   typedef enum logic [3:0] {
     IDLE,
+    AUTOZERO,
     PRESET,
     RANGE_INT,
     RANGE_STROBE,
     APPLY,
     INTEGRATE,
     COMPARE,
-    HOLD,
     FINISHED
   } state_t;
 
   localparam logic [5:0] CODE_MAX = 6'd63;
-  localparam logic [2:0] WINDOW_MAX = 3'd4;
-
-  // The detector is powered by CAL_EN and needs about 50 ns before its first
-  // reading is good, so the search waits 16 cycles (80 ns) after the enable.
-  localparam logic [4:0] WARMUP = 5'd16;
+  localparam logic [3:0] WINDOW_MAX = 4'd8;
 
   // The search state is cleared without a clock while CAL_EN is low, because
   // the clock may stop when CAL_EN falls and start again only after it rises.
@@ -39,52 +39,128 @@ module cal_search (
 
   state_t     state, state_next;
   logic [1:0] arm;
-  logic [2:0] count;
   logic [4:0] warm;
-  logic [2:0] window;
-  logic [5:0] trial;
-  logic [5:0] best;
+  logic [2:0] az_count;
+  logic [3:0] count, count_next;
+  logic [3:0] window, window_next;
+  logic [5:0] trial, trial_next;
+  logic [5:0] best, best_next;
+  logic [5:0] code_q;
+  logic       sel_next;
+  logic       up, up_next;
+  logic       first_eval, first_eval_next;
+  logic       first_step, first_step_next;
+  logic       take_best;
+  logic       use_code_q;
   logic       have_best;
-  logic       up;
-  logic       first_eval;
-  logic       first_step;
-  logic       better;
-  logic       use_trial;
-  logic       strobe_early;
-  logic       strobe_late;
+  logic       strobe_early, strobe_late;
+  logic       rst_whole, rst_apply, rst_late;
 
-  logic       armed;
-  logic       load_start;
-  logic       take_trial;
-  logic       at_limit;
-  logic       flip;
+  logic armed;
+  logic load_start;
+  logic below;
+  logic at_limit;
 
   assign armed      = arm[1];
-  assign load_start = (state == IDLE) && armed && warm == WARMUP - 5'd1;
-  assign take_trial = (state == COMPARE) && !first_eval && cmp;
+  assign load_start = (state == IDLE) && armed && warm == 5'(WARMUP - 1);
   assign at_limit   = up ? (trial == CODE_MAX) : (trial == 6'd0);
-  assign flip       = first_step && up && (best != 6'd0);
 
-  // next state
+  // CMP is 1 when V_A < V_B, and the selected capacitor holds the reading
+  // that is being made, so that reading is the lower one when cmp differs from det_sel
+  assign below = cmp ^ det_sel;
+
+  // next state and search registers
   always_comb begin
-    state_next = state;
+    state_next      = state;
+    count_next      = count;
+    window_next     = window;
+    trial_next      = trial;
+    best_next       = best;
+    sel_next        = det_sel;
+    up_next         = up;
+    first_eval_next = first_eval;
+    first_step_next = first_step;
+    take_best       = 1'b0;
+
     case (state)
-      IDLE:         if (load_start) state_next = PRESET;
-      PRESET:       state_next = RANGE_INT;
-      RANGE_INT:    state_next = RANGE_STROBE;
-      RANGE_STROBE: if (cmp && count < WINDOW_MAX) state_next = RANGE_INT;
-                    else state_next = APPLY;
-      APPLY:        state_next = INTEGRATE;
-      INTEGRATE:    if (count == window) state_next = COMPARE;
-      COMPARE:      state_next = HOLD;
-      HOLD: begin
-        if (first_eval || (better && !at_limit) || (!better && flip))
-          state_next = APPLY;
-        else
-          state_next = FINISHED;
+      IDLE: begin
+        trial_next = start_code;
+        if (load_start) begin
+          state_next = AUTOZERO;
+          best_next  = start_code;
+          take_best  = 1'b1;
+        end
       end
-      FINISHED:     state_next = FINISHED;
-      default:      state_next = IDLE;
+
+      AUTOZERO:
+        if (az_count == 3'(AZ_CYCLES - 1)) state_next = PRESET;
+
+      PRESET: begin
+        state_next = RANGE_INT;
+        count_next = 4'd1;
+      end
+
+      RANGE_INT: state_next = RANGE_STROBE;
+
+      RANGE_STROBE: begin
+        if (below && count < WINDOW_MAX) begin
+          state_next = RANGE_INT;
+          count_next = count + 4'd1;
+        end else begin
+          // the window is the last count that stayed below VRNG, at least one
+          state_next      = APPLY;
+          window_next     = (below || count == 4'd1) ? count : count - 4'd1;
+          first_eval_next = 1'b1;
+        end
+      end
+
+      APPLY: begin
+        state_next = INTEGRATE;
+        count_next = 4'd1;
+      end
+
+      INTEGRATE: begin
+        if (count == window) state_next = COMPARE;
+        else count_next = count + 4'd1;
+      end
+
+      COMPARE: begin
+        if (first_eval) begin
+          // START is held whatever the latch says
+          state_next      = APPLY;
+          sel_next        = !det_sel;
+          first_eval_next = 1'b0;
+          first_step_next = 1'b1;
+          if (trial == CODE_MAX) begin
+            up_next    = 1'b0;
+            trial_next = trial - 6'd1;
+          end else begin
+            up_next    = 1'b1;
+            trial_next = trial + 6'd1;
+          end
+        end else if (below) begin
+          best_next       = trial;
+          take_best       = 1'b1;
+          sel_next        = !det_sel;
+          first_step_next = 1'b0;
+          if (at_limit) begin
+            state_next = FINISHED;
+          end else begin
+            state_next = APPLY;
+            trial_next = up ? trial + 6'd1 : trial - 6'd1;
+          end
+        end else if (first_step && up && best != 6'd0) begin
+          state_next      = APPLY;
+          first_step_next = 1'b0;
+          up_next         = 1'b0;
+          trial_next      = best - 6'd1;
+        end else begin
+          state_next = FINISHED;
+        end
+      end
+
+      FINISHED: state_next = FINISHED;
+      default:  state_next = IDLE;
     endcase
   end
 
@@ -99,116 +175,90 @@ module cal_search (
     if (!clear_n) begin
       state      <= IDLE;
       warm       <= 5'd0;
-      count      <= 3'd0;
-      window     <= 3'd1;
+      az_count   <= 3'd0;
+      count      <= 4'd0;
+      window     <= 4'd1;
       trial      <= 6'd0;
+      det_sel    <= 1'b0;
       up         <= 1'b1;
       first_eval <= 1'b0;
       first_step <= 1'b0;
-      better     <= 1'b0;
     end else begin
-      state <= state_next;
-
-      case (state)
-        IDLE: begin
-          trial <= start_code;
-          count <= 3'd0;
-          if (armed) warm <= warm + 5'd1;
-        end
-
-        PRESET: count <= 3'd1;
-
-        RANGE_STROBE: begin
-          if (state_next == RANGE_INT) begin
-            count <= count + 3'd1;
-          end else begin
-            // the window is the last count that stayed below VRNG, at least one
-            window     <= (cmp || count == 3'd1) ? count : count - 3'd1;
-            first_eval <= 1'b1;
-          end
-        end
-
-        APPLY: count <= 3'd1;
-
-        INTEGRATE: count <= count + 3'd1;
-
-        COMPARE: better <= cmp;
-
-        HOLD: begin
-          if (first_eval) begin
-            first_eval <= 1'b0;
-            first_step <= 1'b1;
-            if (trial == CODE_MAX) begin
-              up    <= 1'b0;
-              trial <= trial - 6'd1;
-            end else begin
-              up    <= 1'b1;
-              trial <= trial + 6'd1;
-            end
-          end else if (better) begin
-            first_step <= 1'b0;
-            if (!at_limit) trial <= up ? trial + 6'd1 : trial - 6'd1;
-          end else if (flip) begin
-            first_step <= 1'b0;
-            up         <= 1'b0;
-            trial      <= best - 6'd1;
-          end
-        end
-
-        default: ;
-      endcase
+      state      <= state_next;
+      count      <= count_next;
+      window     <= window_next;
+      trial      <= trial_next;
+      det_sel    <= sel_next;
+      up         <= up_next;
+      first_eval <= first_eval_next;
+      first_step <= first_step_next;
+      if (state == IDLE && armed) warm <= warm + 5'd1;
+      if (state == AUTOZERO) az_count <= az_count + 3'd1;
     end
   end
 
   // registered controls
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      det_preset <= 1'b0;
-      det_rst    <= 1'b0;
-      det_int    <= 1'b0;
+      det_az       <= 1'b0;
+      det_preset   <= 1'b0;
+      det_int      <= 1'b0;
+      rst_whole    <= 1'b0;
+      rst_apply    <= 1'b0;
       strobe_early <= 1'b0;
-      det_hold   <= 1'b0;
-      done       <= 1'b0;
-      use_trial  <= 1'b0;
+      done         <= 1'b0;
+      use_code_q   <= 1'b0;
     end else begin
-      det_preset <= state_next == PRESET;
-      det_rst    <= state_next == PRESET || state_next == APPLY;
-      det_int    <= state_next == RANGE_INT || state_next == INTEGRATE;
+      det_az       <= state_next == AUTOZERO;
+      det_preset   <= state_next == PRESET;
+      det_int      <= state_next == RANGE_INT || state_next == INTEGRATE;
+      rst_whole    <= state_next == AUTOZERO || state_next == PRESET;
+      rst_apply    <= state_next == APPLY;
       strobe_early <= state_next == RANGE_STROBE || state_next == COMPARE;
-      det_hold   <= state_next == HOLD && (first_eval || cmp);
-      done       <= state_next == FINISHED;
-      use_trial  <= state_next == APPLY || state_next == INTEGRATE ||
-                    state_next == COMPARE || state_next == HOLD;
+      done         <= state_next == FINISHED;
+      if (load_start) use_code_q <= 1'b1;
     end
   end
 
-  // The latch fires half a cycle into the strobe cycle, so that the buffered
-  // V_INT has settled after the integration stopped at the clock edge, and it
-  // is released at the end of that cycle, so that its kickback is over before
-  // the copy. Both flip-flops change on different edges, so the gate is clean.
+  // The latch fires half a cycle into the strobe cycle, on voltages that have
+  // been frozen since the integration stopped, and releases at the end of it.
+  // DET_SEL flips on the edge that starts APPLY, so that cycle's reset waits
+  // for the falling edge too, to keep a late DET_SEL from resetting the
+  // capacitor that has just become the held one. Each gate combines flip-flops
+  // on opposite edges, so its output is clean.
   always_ff @(negedge clk or negedge clear_n) begin
-    if (!clear_n) strobe_late <= 1'b0;
-    else          strobe_late <= strobe_early;
+    if (!clear_n) begin
+      strobe_late <= 1'b0;
+      rst_late    <= 1'b0;
+    end else begin
+      strobe_late <= strobe_early;
+      rst_late    <= rst_apply;
+    end
   end
 
-  assign strobe = strobe_early & strobe_late;
+  assign strobe  = strobe_early & strobe_late;
+  assign det_rst = rst_whole | (rst_apply & rst_late);
 
   // best code, kept through CAL_EN low
-  // A winning trial becomes the best code as soon as the latch has decided, so
-  // CAL_EN falling during the copy cycle still leaves the better code applied.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       best      <= 6'd0;
       have_best <= 1'b0;
-    end else if (load_start) begin
-      best      <= start_code;
+    end else if (take_best) begin
+      best      <= best_next;
       have_best <= 1'b1;
-    end else if (take_trial) begin
-      best      <= trial;
     end
   end
 
-  // a trial code reaches the bank only while an evaluation runs
-  assign code = !have_best ? start_code : use_trial ? trial : best;
+  // Every bit of the applied code leaves one register on one edge, so the bank
+  // never sees a mix of two codes while the search runs.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                      code_q <= 6'd0;
+    else if (state_next == APPLY)    code_q <= trial_next;
+    else if (state_next == FINISHED) code_q <= best_next;
+    else if (load_start)             code_q <= start_code;
+  end
+
+  assign code = use_code_q ? code_q : have_best ? best : start_code;
 
 endmodule

@@ -6,6 +6,7 @@ module tb_cal_search;
   localparam real VRNG = 0.45;
   localparam real VCLIP = 0.9;
   localparam int  MAX_CYCLES = 400;
+  localparam int  WINDOW_MAX = 8;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -13,7 +14,7 @@ module tb_cal_search;
   logic [5:0] start_code = 6'd0;
   logic       cmp = 1'b0;
   wire  [5:0] code;
-  wire        det_rst, det_int, det_hold, det_preset, strobe, done;
+  wire        det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
 
   cal_search dut (
       .clk(clk),
@@ -24,8 +25,9 @@ module tb_cal_search;
       .code(code),
       .det_rst(det_rst),
       .det_int(det_int),
-      .det_hold(det_hold),
+      .det_sel(det_sel),
       .det_preset(det_preset),
+      .det_az(det_az),
       .strobe(strobe),
       .done(done)
   );
@@ -34,11 +36,11 @@ module tb_cal_search;
   int  failed = 0;
   int  unknowns = 0;
 
-  // detector model
+  // detector model: two capacitors, the selected one integrates and resets
   real gain = 0.1;
   int  optimum = 20;
-  real vint = 0.0;
-  real vhold = 0.0;
+  real va = 0.0;
+  real vb = 0.0;
 
   // one clear minimum, a little above the optimum code so that it is unique
   function automatic real response(input int trial);
@@ -50,19 +52,34 @@ module tb_cal_search;
   function automatic int expected_window(input int trial);
     int k;
     expected_window = 1;
-    for (k = 1; k <= 4; k++)
+    for (k = 1; k <= WINDOW_MAX; k++)
       if (k * gain * response(trial) < VRNG) expected_window = k;
   endfunction
 
   always @(posedge clk) begin
-    if (det_preset) vhold = VRNG;
-    if (det_rst) vint = 0.0;
-    else if (det_int) vint = vint + gain * response(code);
-    if (vint > VCLIP) vint = VCLIP;
-    if (det_hold) vhold = vint;
+    if (det_preset) begin
+      if (det_sel) va = VRNG;
+      else vb = VRNG;
+    end
+    if (det_rst) begin
+      if (det_sel) vb = 0.0;
+      else va = 0.0;
+    end else if (det_int) begin
+      if (det_sel) vb = vb + gain * response(code);
+      else va = va + gain * response(code);
+    end
+    if (va > VCLIP) va = VCLIP;
+    if (vb > VCLIP) vb = VCLIP;
   end
 
-  always @(posedge strobe) cmp <= #1 (vint < vhold);
+  always @(posedge strobe) cmp <= #1 (va < vb);
+
+  // a reset must never see DET_SEL move
+  always @(det_sel)
+    if (det_rst && rst_n && cal_en) begin
+      failed++;
+      $display("FAIL det_sel changed while det_rst was high (t=%0t)", $time);
+    end
 
   // observer of the sequence
   int  best_seen = 0;
@@ -71,40 +88,52 @@ module tb_cal_search;
   int  trials[$];
   bit  evaluating = 1'b0;
   bit  check_window = 1'b1;
-  bit  compared = 1'b0;
-  bit  copy_due = 1'b0;
+  bit  sel_pending = 1'b0;
+  bit  sel_due = 1'b0;
 
   always @(posedge clk) begin
-    if ((^{code, det_rst, det_int, det_hold, det_preset, strobe, done}) === 1'bx) unknowns++;
-    if (det_preset) begin
+    if ((^{code, det_rst, det_int, det_sel, det_preset, det_az, strobe, done}) === 1'bx) unknowns++;
+    if (det_preset || det_az) begin
       evaluating = 1'b0;
       trials.delete();
     end
-    if (det_rst && !det_preset) begin
+    if (det_rst && !det_preset && !det_az) begin
       evaluating  = 1'b1;
       integration = 0;
       evaluations++;
       trials.push_back(code);
     end
-    if (compared && cal_en && rst_n && det_hold != copy_due) begin
-      failed++;
-      $display("FAIL copy %0b after a compare that asked for %0b at code %0d", det_hold, copy_due, code);
-    end
-    compared = 1'b0;
     if (evaluating && det_int) integration++;
-    if (evaluating && strobe) begin
+  end
+
+  // the reading that wins becomes the held one, and the next trial goes to the other capacitor
+  always @(posedge strobe) begin
+    #2;
+    if (evaluating && cal_en && rst_n) begin
       if (check_window && integration != expected_window(trials[0])) begin
         failed++;
         $display("FAIL window %0d cycles at code %0d, expected %0d", integration, code,
                  expected_window(trials[0]));
       end
-      if (cmp) best_seen = code;
-      compared = 1'b1;
-      copy_due = cmp || trials.size() == 1;
+      if (trials.size() > 1 && (cmp ^ det_sel)) best_seen = code;
+      sel_due     = det_sel ^ (trials.size() == 1 || (cmp ^ det_sel));
+      sel_pending = 1'b1;
     end
   end
 
-  always @(posedge det_preset) best_seen = start_code;
+  always @(negedge cal_en) sel_pending = 1'b0;
+
+  always @(negedge clk) begin
+    if (sel_pending && !strobe) begin
+      sel_pending = 1'b0;
+      if (det_sel != sel_due) begin
+        failed++;
+        $display("FAIL det_sel %0b after a compare that asked for %0b at code %0d (t=%0t)", det_sel, sel_due, code, $time);
+      end
+    end
+  end
+
+  always @(posedge det_az) best_seen = start_code;
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -136,7 +165,7 @@ module tb_cal_search;
   endtask
 
   function automatic bit quiet();
-    return !det_rst && !det_int && !det_hold && !det_preset && !strobe && !done;
+    return !det_rst && !det_int && !det_sel && !det_preset && !det_az && !strobe && !done;
   endfunction
 
   function automatic bit near_optimum();
@@ -164,7 +193,8 @@ module tb_cal_search;
     for (n = 0; n < MAX_CYCLES && !(evaluations == evaluation && det_int); n++) tick();
   endtask
 
-  logic [11:0] frozen;
+  logic [12:0] frozen;
+  int          timed_windows[2] = '{1, 8};
   int          cycles;
   int          j;
 
@@ -202,11 +232,27 @@ module tb_cal_search;
     finish_check("start at optimum - 4, low gain");
 
     // every window length
-    for (j = 1; j <= 4; j++) begin
+    for (j = 1; j <= WINDOW_MAX; j++) begin
       optimum = 20;
       calibrate(24, 20, VRNG / (j + 0.5) / response(24));
       check(expected_window(24) == j, $sformatf("window %0d: chosen gain", j));
       finish_check($sformatf("window %0d", j));
+    end
+
+    // calibration time from START = optimum + 4, shortest and longest window
+    foreach (timed_windows[j]) begin
+      cal_en = 1'b0;
+      tick();
+      optimum = 20;
+      gain = VRNG / (timed_windows[j] + 0.5) / response(24);
+      start_code = 6'd24;
+      cal_en = 1'b1;
+      for (cycles = 0; cycles < MAX_CYCLES && !done; cycles++) tick();
+      $display("calibration from START = optimum + 4 with N = %0d: %0d cycles, %0.0f ns",
+               timed_windows[j], cycles, cycles * 2 * HALF_PERIOD);
+      finish_check($sformatf("timed, window %0d", timed_windows[j]));
+      check(trials.size() == 7, $sformatf("timed, window %0d: seven evaluations", timed_windows[j]));
+      check(cycles * 2 * HALF_PERIOD <= 600.0, $sformatf("timed, window %0d: within 600 ns", timed_windows[j]));
     end
 
     // ends of the bank
@@ -261,8 +307,8 @@ module tb_cal_search;
     gain = 0.1;
     cal_en = 1'b1;
     advance_to_integration(3);
-    frozen = {done, strobe, det_preset, det_hold, det_int, det_rst, code};
-    #200 check(frozen == {done, strobe, det_preset, det_hold, det_int, det_rst, code},
+    frozen = {done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
+    #200 check(frozen == {done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code},
                "clock stopped in an integration: outputs hold");
     run_to_done();
     finish_check("clock stopped in an integration");
