@@ -1,7 +1,7 @@
 CELLS     := lnta capbank mixer ota detector strongarm bias
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-COSIM     := build/cosim/cal_cosim.so
+COSIM     := build/cosim/cal_cosim.so build/cosim/frontend_cosim.so
 CONFIG    := signoff/frontend.toml
 PYTHON    ?= python3
 
@@ -19,12 +19,19 @@ build/xschem/%.spice: design/%.sch
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/cal_search.sv rtl/cal_cosim.sv
-	@mkdir -p build/cosim
-	cd build/cosim && rm -rf _obj_dir .so cal_cosim.so && \
-	    ngspice -b vlnggen ../../rtl/cal_cosim.sv ../../rtl/cal_search.sv > vlnggen.log 2>&1
-	@# vlnggen takes the library name from a '.v' argument only, so a '.sv' build is named '.so'
-	mv build/cosim/.so $@
+# vlnggen takes the library name from a '.v' argument only, so a '.sv' build is
+# named '.so'; each library is built in its own folder and renamed
+build/cosim/cal_cosim.so: rtl/cal_search.sv rtl/cal_cosim.sv
+	@mkdir -p build/cosim/cal
+	cd build/cosim/cal && rm -rf _obj_dir .so && \
+	    ngspice -b vlnggen ../../../rtl/cal_cosim.sv ../../../rtl/cal_search.sv > vlnggen.log 2>&1
+	mv build/cosim/cal/.so $@
+
+build/cosim/frontend_cosim.so: rtl/cal_search.sv benches/frontend_cosim.sv
+	@mkdir -p build/cosim/frontend
+	cd build/cosim/frontend && rm -rf _obj_dir .so && \
+	    ngspice -b vlnggen ../../../benches/frontend_cosim.sv ../../../rtl/cal_search.sv > vlnggen.log 2>&1
+	mv build/cosim/frontend/.so $@
 
 typ: all
 	signoff sim $(CONFIG) frontend --corner tt

@@ -34,17 +34,18 @@ ain [cmp_a sc5_a sc4_a sc3_a sc2_a sc1_a sc0_a cal_en_a rst_n_a clk_a]
 
 * search logic, vectors most significant bit first
 alogic [cmp sc5 sc4 sc3 sc2 sc1 sc0 cal_en rst_n clk]
-+ [done strobe preset hold int rst c5 c4 c3 c2 c1 c0] search
++ [done strobe az preset sel int rst c5 c4 c3 c2 c1 c0] search
 .model search d_cosim simulation="../../cosim/cal_cosim.so" delay=100p
 
 * outputs into the analog through the PDK's buffer
-aout [done strobe preset hold int rst c5 c4 c3 c2 c1 c0]
-+ [done_d strobe_d preset_d hold_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
+aout [done strobe az preset sel int rst c5 c4 c3 c2 c1 c0]
++ [done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p input_load=1f
-xb11 done_a done_d vdd vss sg13g2_buf_2
-xb10 strobe_a strobe_d vdd vss sg13g2_buf_2
+xb12 done_a done_d vdd vss sg13g2_buf_2
+xb11 strobe_a strobe_d vdd vss sg13g2_buf_2
+xb10 az_a az_d vdd vss sg13g2_buf_2
 xb9 preset_a preset_d vdd vss sg13g2_buf_2
-xb8 hold_a hold_d vdd vss sg13g2_buf_2
+xb8 sel_a sel_d vdd vss sg13g2_buf_2
 xb7 int_a int_d vdd vss sg13g2_buf_2
 xb6 rst_a rst_d vdd vss sg13g2_buf_2
 xb5 c5_a c5_d vdd vss sg13g2_buf_2
@@ -54,27 +55,30 @@ xb2 c2_a c2_d vdd vss sg13g2_buf_2
 xb1 c1_a c1_d vdd vss sg13g2_buf_2
 xb0 c0_a c0_d vdd vss sg13g2_buf_2
 
-* detector stand-in
+* detector stand-in: the selected capacitor integrates and resets, the other one is preset
 .func on(x) {0.5*(1+tanh((x-vdd/2)/0.02))}
 bcode code 0 v=on(v(c5_a))*32+on(v(c4_a))*16+on(v(c3_a))*8+on(v(c2_a))*4+on(v(c1_a))*2+on(v(c0_a))
-bint 0 vint i=1p*slope*on(v(int_a))*(1+0.05*(v(code)-optimum-0.2)**2)
-bclear vint 0 i=on(v(rst_a))*v(vint)/200
-cint vint 0 1p
-rint vint 0 1g
-bpreset 0 vhold i=on(v(preset_a))*(vrng-v(vhold))/200
-bcopy 0 vhold i=on(v(hold_a))*(v(vint)-v(vhold))/200
-chold vhold 0 1p
-rhold vhold 0 1g
-bcmp cmp_a 0 v={vdd}*0.5*(1+tanh((v(vhold)-v(vint))/1m))
+bsel selected 0 v=on(v(sel_a))
+bint_a 0 va i=1p*slope*on(v(int_a))*(1-v(selected))*(1+0.05*(v(code)-optimum-0.2)**2)
+bint_b 0 vb i=1p*slope*on(v(int_a))*v(selected)*(1+0.05*(v(code)-optimum-0.2)**2)
+brst_a va 0 i=on(v(rst_a))*(1-v(selected))*v(va)/200
+brst_b vb 0 i=on(v(rst_a))*v(selected)*v(vb)/200
+bpreset_a 0 va i=on(v(preset_a))*v(selected)*(vrng-v(va))/200
+bpreset_b 0 vb i=on(v(preset_a))*(1-v(selected))*(vrng-v(vb))/200
+ca va 0 1p
+ra va 0 1g
+cb vb 0 1p
+rb vb 0 1g
+bcmp cmp_a 0 v={vdd}*0.5*(1+tanh((v(vb)-v(va))/1m))
 
 .option method=gear
-.tran 10p 400n
+.tran 10p 500n
 
 .control
 set num_threads=1
 run
-meas tran cal_code find v(code) at=395n
-meas tran cal_done find v(done_a) at=395n
+meas tran cal_code find v(code) at=495n
+meas tran cal_done find v(done_a) at=495n
 echo "cal_code = $&cal_code"
 echo "cal_done_v = $&cal_done"
 .endc

@@ -1,0 +1,73 @@
+// Sequencer of the whole-circuit testbench around cal_search. It raises
+// cal_en CAL_START cycles after reset, drops it exactly DONE_DELAY cycles
+// after done rises and raises run on that same edge, so the tone window
+// starts at a fixed delay after DONE.
+//
+// | din bit | signal     |   | dout bit | signal     |
+// |---------|------------|---|----------|------------|
+// | 8       | cmp        |   | 14       | run        |
+// | 7..2    | start_code |   | 13       | cal_en     |
+// | 1       | rst_n      |   | 12       | done       |
+// | 0       | clk        |   | 11       | strobe     |
+// |         |            |   | 10       | det_az     |
+// |         |            |   | 9        | det_preset |
+// |         |            |   | 8        | det_sel    |
+// |         |            |   | 7        | det_int    |
+// |         |            |   | 6        | det_rst    |
+// |         |            |   | 5..0     | code       |
+module frontend_cosim #(
+    parameter int CAL_START  = 4,
+    parameter int DONE_DELAY = 4
+) (
+    input  logic [8:0]  din,
+    output logic [14:0] dout
+);
+
+  logic       clk, rst_n;
+  logic [5:0] code;
+  logic       det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
+  logic       cal_en, run;
+  logic [7:0] wait_count;
+  logic [7:0] done_count;
+
+  assign clk   = din[0];
+  assign rst_n = din[1];
+
+  cal_search search (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cal_en    (cal_en),
+      .start_code(din[7:2]),
+      .cmp       (din[8]),
+      .code      (code),
+      .det_rst   (det_rst),
+      .det_int   (det_int),
+      .det_sel   (det_sel),
+      .det_preset(det_preset),
+      .det_az    (det_az),
+      .strobe    (strobe),
+      .done      (done)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_en     <= 1'b0;
+      run        <= 1'b0;
+      wait_count <= 8'd0;
+      done_count <= 8'd0;
+    end else if (!run && !cal_en) begin
+      if (wait_count == 8'(CAL_START - 1)) cal_en <= 1'b1;
+      else wait_count <= wait_count + 8'd1;
+    end else if (cal_en && done) begin
+      if (done_count == 8'(DONE_DELAY - 1)) begin
+        cal_en <= 1'b0;
+        run    <= 1'b1;
+      end else begin
+        done_count <= done_count + 8'd1;
+      end
+    end
+  end
+
+  assign dout = {run, cal_en, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
+
+endmodule
