@@ -10,67 +10,67 @@ C {ipin.sym} -400 -460 0 0 {name=p2 lab=INP}
 C {ipin.sym} -400 -490 0 0 {name=p3 lab=INN}
 C {ipin.sym} -400 -520 0 0 {name=p4 lab=STROBE}
 C {opin.sym} -400 -550 0 0 {name=p5 lab=CMP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=STROBE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {tail switch, fast pull-down} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail switch, carries the wider input pair} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M1 l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=XA}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VSS}
-T {input, 4 um2, offset against kickback} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input, 64 um2 for 1 mV offset (sigma), separate instances} 360 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M2 l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=VSS}
-T {input, 4 um2, offset against kickback} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input, 64 um2 for 1 mV offset (sigma), separate instances} 680 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=QA}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=QB}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=XA}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=VSS}
-T {regenerative pair} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerative pair, 8 um2, its offset is divided by the gain of the input pair} 1000 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=QB}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=QA}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=XB}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=VSS}
-T {regenerative pair} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regenerative pair, 8 um2, its offset is divided by the gain of the input pair} 1320 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l21 lab=QA}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 1620 -30 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=VDD}
-T {regenerative pair} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regenerative pair, 8 um2, matched with the NMOS pair} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M6 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 0 {name=l25 lab=QB}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=QA}
 C {lab_pin.sym} 1940 -30 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=VDD}
-T {regenerative pair} 1960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regenerative pair, 8 um2, matched with the NMOS pair} 1960 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 0 {name=l29 lab=QA}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=STROBE}
 C {lab_pin.sym} 2260 -30 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=VDD}
-T {output precharge} 2280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output precharge, sized for the wider pairs} 2280 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=QB}
 C {lab_pin.sym} -20 240 0 0 {name=l34 lab=STROBE}
 C {lab_pin.sym} 20 210 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 240 0 0 {name=l36 lab=VDD}
-T {output precharge} 40 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output precharge, sized for the wider pairs} 40 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 270 0 0 {name=l37 lab=XA}
 C {lab_pin.sym} 300 240 0 0 {name=l38 lab=STROBE}
 C {lab_pin.sym} 340 210 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 340 240 0 0 {name=l40 lab=VDD}
 T {inner node precharge, no memory between strobes} 360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 270 0 0 {name=l41 lab=XB}
 C {lab_pin.sym} 620 240 0 0 {name=l42 lab=STROBE}
 C {lab_pin.sym} 660 210 0 0 {name=l43 lab=VDD}

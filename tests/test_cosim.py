@@ -5,26 +5,44 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "cosim" / "cal_cosim.so"
-RUN_DIR = ROOT / "build" / "work" / "cal"
+COSIM = ROOT / "build" / "cosim"
 OPTIMUM = 20
+CLOCK_NS = 5
+DONE_DELAY = 4
+
+
+def run_deck(deck, folder):
+    subprocess.run(["make", "-C", str(ROOT), "cosim"], check=True)
+    run_dir = ROOT / "build" / "work" / folder
+    run_dir.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, run_dir / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=environment,
+                         capture_output=True, text=True, timeout=900)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log[-3000:]
+    return log
+
+
+def figure(log, name):
+    found = re.search(rf"^{name} = ([-+.\deE]+)$", log, re.MULTILINE)
+    assert found, f"{name} missing\n" + log[-3000:]
+    return float(found.group(1))
 
 
 def test_cosim_search_finds_optimum():
-    subprocess.run(["make", "-C", str(ROOT), "cosim"], check=True)
-    assert LIBRARY.is_file()
+    log = run_deck(ROOT / "benches" / "cosim_check.sp", "cal")
+    assert (COSIM / "cal_cosim.so").is_file()
+    assert round(figure(log, "cal_code")) == OPTIMUM
+    assert figure(log, "cal_done_v") > 0.6
 
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, RUN_DIR / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / "cosim_check.sp")],
-                         cwd=RUN_DIR, env=environment, capture_output=True, text=True, timeout=900)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-3000:]
 
-    code = re.search(r"^cal_code = ([-+.\deE]+)$", log, re.MULTILINE)
-    done = re.search(r"^cal_done_v = ([-+.\deE]+)$", log, re.MULTILINE)
-    assert code and done, log[-3000:]
-    assert round(float(code.group(1))) == OPTIMUM
-    assert float(done.group(1)) > 0.6
+def test_sequencer_ends_calibration_after_done():
+    log = run_deck(ROOT / "tests" / "cases" / "frontend_cosim_check.sp", "frontend_cosim")
+    assert (COSIM / "frontend_cosim.so").is_file()
+    assert round(figure(log, "seq_code")) == OPTIMUM
+    assert abs(figure(log, "seq_run_after_done_ns") - DONE_DELAY * CLOCK_NS) < 0.5
+    assert abs(figure(log, "seq_cal_fall_to_run_ns")) < 0.5
+    assert figure(log, "seq_run_end_v") > 0.6
+    assert figure(log, "seq_done_end_v") < 0.6

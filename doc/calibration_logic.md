@@ -1,6 +1,6 @@
 # Calibration logic
 
-cal_search steps the notch bank to the code of least detected third-harmonic output. It runs from a 200 MHz clock while CAL_EN is high, drives the detector's controls and the latch strobe, and reads the latch result on CMP. The clock must run while CAL_EN is high.
+cal_search steps the notch bank to the code of least detected third-harmonic output. It runs from a 200 MHz clock while CAL_EN is high, drives the detector's controls and the latch strobe, and reads the latch result on CMP. The detector integrates each reading on one of two equal capacitors, C_A and C_B, and the capacitor that holds the best reading so far is left alone while the next trial is integrated on the other. The clock must run while CAL_EN is high.
 
 ## Ports
 
@@ -10,42 +10,101 @@ cal_search steps the notch bank to the code of least detected third-harmonic out
 | rst_n | in | asynchronous reset, active low |
 | cal_en | in | calibration enable, each rising edge starts a search |
 | start_code[5:0] | in | START, the first code measured |
-| cmp | in | latch result, 1 when V_INT was below V_HOLD at the strobe |
+| cmp | in | latch result, 1 when V_A was below V_B at the strobe |
 | code[5:0] | out | bank code |
-| det_rst | out | clears C_INT |
-| det_int | out | integrates the detector current on C_INT |
-| det_hold | out | copies V_INT onto C_HOLD |
-| det_preset | out | loads C_HOLD with VRNG |
+| det_rst | out | resets the selected capacitor |
+| det_int | out | integrates the detector current on the selected capacitor |
+| det_sel | out | selects C_A (0) or C_B (1) |
+| det_preset | out | loads the capacitor that is not selected with VRNG |
+| det_az | out | auto-zeroes squarer and replica |
 | strobe | out | fires the latch on its rising edge |
 | done | out | search finished, code is the best code |
 
+| Parameter | Default | Function |
+|---|---|---|
+| WARMUP | 16 | cycles after the synchroniser for the detector to settle |
+| AZ_CYCLES | 4 | cycles with det_az high |
+
+## Reading a comparison
+
+The selected capacitor always holds the reading being made and the other one the reading it is compared with. CMP is 1 when V_A is below V_B, so the selected reading is the lower one, and the trial is better, when cmp XOR det_sel is 1. The same test tells during ranging whether the selected capacitor is still below VRNG.
+
 ## Sequence
 
-The enable passes a two-stage synchroniser, and the search then waits 16 cycles (80 ns) for the detector, which CAL_EN powers up, to settle. START becomes the best code when the search begins, so a CAL_EN pulse shorter than that leaves the previous best code in the bank. C_HOLD is preset to VRNG while C_INT is cleared, then START is integrated one cycle at a time with a strobe after each. The window N is the last count for which the latch still found V_INT below VRNG, at least 1 and at most 4.
+CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles for the detector, which CAL_EN powers up. START is applied to the bank and becomes the best code when the search begins, at the end of the warm-up. A CAL_EN pulse shorter than that leaves the previous best code in the bank.
 
-Every evaluation then takes N + 3 cycles.
+| Phase | Cycles | Outputs high | Action |
+|---|---|---|---|
+| auto-zero | AZ_CYCLES | det_az, det_rst | the detector stores its error current, C_A is held at reset |
+| preset | 1 | det_preset, det_rst | C_B is loaded with VRNG, C_A is reset |
+| ranging count | 2 a count | det_int, then strobe | START is integrated one more cycle on C_A and compared with VRNG |
+| evaluation | N + 2 | see below | one code is read and compared with the held reading |
+
+Ranging stops at the first count that passes VRNG or after eight counts. The window N is the last count that stayed below VRNG, at least 1 and at most 8. Every evaluation then takes N + 2 cycles.
 
 | Cycle | Outputs high | Action |
 |---|---|---|
-| 1 | det_rst | the trial code is applied and C_INT is cleared |
-| 2 to N + 1 | det_int | integration |
-| N + 2 | strobe (second half) | the latch compares the frozen V_INT with V_HOLD |
-| N + 3 | det_hold, when the trial won | V_INT is copied onto C_HOLD |
+| 1 (apply) | det_rst, second half only | the trial code is applied and the trial's capacitor is reset |
+| 2 to N + 1 | det_int | integration on the trial's capacitor |
+| N + 2 (compare) | strobe, second half only | the latch compares V_A and V_B, frozen since the integration stopped |
 
-STROBE is high only in the second half of its cycle, so the buffered V_INT has 2.5 ns to settle after the integration stops and the latch has released before the copy. CMP is sampled at the clock edge that ends the strobe cycle. The first evaluation, of START, is always held.
+CMP is sampled at the clock edge that ends the compare cycle, and that edge already starts the next evaluation. When the trial wins, its capacitor becomes the held one and det_sel flips at that edge, so the next trial goes to the other capacitor and nothing is copied. When it loses, det_sel stays. The first evaluation measures START on C_A and always holds it.
 
-The search then steps up from START while each code beats the held one. If the first step up loses, it steps down from START instead. From START = 63 it steps down first, and from 0 it steps up only. It stops at the first loss or at code 0 or 63, keeps the best code and raises DONE. A winning trial becomes the best code at the edge that ends its strobe cycle.
+The search steps up from START while each code beats the held one. If the first step up loses, it steps down from START instead. From START = 63 it steps down first, and from 0 it steps up only. It stops at the first loss or at code 0 or 63, keeps the best code and raises DONE. A winning trial becomes the best code at the edge that ends its compare cycle.
+
+## Timing exceptions
+
+STROBE is the AND of a control registered on the rising edge and its copy on the falling edge, so it is high only in the second half of its cycle. The latch thus fires 2.5 ns after the integration stopped and has released before the next apply cycle.
+
+det_sel changes on the edge that starts an apply cycle, so the reset of that cycle is gated the same way and rises only at the falling edge. A reset that rose with the clock could reach the capacitor that has just become the held one for as long as det_sel lags det_rst through the pin buffers, and a few tens of picoseconds of reset would move a held reading by several millivolts. The detector therefore has 2.5 ns to reset the trial's capacitor. In the auto-zero and preset cycles det_sel does not change and det_rst is high for whole cycles.
+
+## Calibration time
+
+A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1). With the synchroniser, warm-up and auto-zero (22 cycles), the preset (1), the ranging (2 min(N + 1, 8) cycles) and the evaluations, it takes 23 + 2 min(N + 1, 8) + 7 (N + 2) cycles from the rise of CAL_EN to DONE.
+
+| N | Cycles | Time at 200 MHz |
+|---|---|---|
+| 1 | 48 | 240 ns |
+| 8 | 109 | 545 ns |
+
+Both counts are printed by the directed testbench (`python3 -m pytest -q tests/test_logic.py`, or Icarus on tests/logic/tb_cal_search.sv), which also checks the 600 ns limit of the specification's calibration row.
 
 ## Enable, clock and reset
 
-CODE is the best code whenever CAL_EN is low or DONE is high, so a trial code never stays in the bank. Every search register is cleared asynchronously while CAL_EN is low, and DONE and all detector controls go low at once. The best code is kept. Because nothing waits for a clock edge, a clock that stops when CAL_EN falls and restarts only after CAL_EN rises again still starts a fresh search from START with a new preset of C_HOLD.
+CODE is the best code whenever CAL_EN is low or DONE is high, so a trial code never stays in the bank. Every search register is cleared asynchronously while CAL_EN is low, and DONE and all detector controls go low at once (det_sel to 0). The best code is kept. Because nothing waits for a clock edge, a clock that stops when CAL_EN falls and restarts only after CAL_EN rises again still starts a fresh search from START with a new auto-zero and preset.
 
 While RST_N is low CODE follows START_CODE, and it keeps following it until the first search begins.
 
+## Code register
+
+While a search runs, CODE comes from one register (code_q) that is loaded on the clock edge that starts each apply cycle, so all six bits change on one edge. The earlier logic selected the trial or the best code with a multiplexer behind separate registers, and at the 31 to 32 carry the bits reached the bank with different delays, which showed as a sub-nanosecond glitch on CODE one cycle before the integration started. The multiplexer that returns the best code now switches only when a search starts or when CAL_EN falls. The six pin buffers of the top level still have their own delays and loads, so the bank can see a short mix of two codes at the start of the apply cycle. That skew is absorbed by the apply cycle, since the integration starts only one cycle later.
+
 ## Cosimulation
 
-In ngspice the logic runs through d_cosim inside cal_cosim, which has one input and one output vector because vlnggen reorders the ports of the top module. The bit order is listed in the wrapper. `make cosim` builds build/cosim/cal_cosim.so. Each output enters the analog through a dac_bridge and the PDK's sg13g2_buf_2, and CMP returns through an adc_bridge (see the deck benches/cosim_check.sp).
+In ngspice the logic runs through d_cosim inside cal_cosim, which has one input and one output vector because vlnggen reorders the ports of the top module. `make cosim` builds build/cosim/cal_cosim.so. Each output enters the analog through a dac_bridge and the PDK's sg13g2_buf_2, and CMP returns through an adc_bridge.
+
+| din bit | Signal | dout bit | Signal |
+|---|---|---|---|
+| 9 | cmp | 12 | done |
+| 8 to 3 | start_code | 11 | strobe |
+| 2 | cal_en | 10 | det_az |
+| 1 | rst_n | 9 | det_preset |
+| 0 | clk | 8 | det_sel |
+| | | 7 | det_int |
+| | | 6 | det_rst |
+| | | 5 to 0 | code |
+
+The whole-circuit testbench uses a second wrapper, benches/frontend_cosim.sv (build/cosim/frontend_cosim.so), which contains cal_search and its own sequencer. It raises CAL_EN CAL_START cycles after reset (parameter, 4) and drops it exactly DONE_DELAY cycles (parameter, 4) after DONE rises, and it raises RUN on that same edge. The testbench gates the LO and the tones with RUN, so the tone window starts at a fixed delay after DONE. Note that DONE falls with CAL_EN, so the testbench reads the end of the calibration from RUN. `sequenced_logic_block` in dolmen/cosim.py writes its deck lines.
+
+| din bit | Signal | dout bit | Signal |
+|---|---|---|---|
+| 8 | cmp | 14 | run |
+| 7 to 2 | start_code | 13 | cal_en |
+| 1 | rst_n | 12 | done |
+| 0 | clk | 11 to 0 | as bits 11 to 0 of cal_cosim |
 
 ## Verification
 
-tests/logic/tb_cal_search.sv is a directed testbench with a detector model that integrates once per clock cycle while det_int is high. It covers searches from either side of the optimum, every window length, START at 0 and 63, CAL_EN pulsed low in every cycle of a search, the clock stopped during an integration, the clock stopped as CAL_EN falls (after a search and in the middle of one), and reset, and it counts unknown outputs at every clock edge. tests/test_logic.py runs it in Icarus, and tests/test_cosim.py runs the cosimulation deck and checks its final code.
+tests/logic/tb_cal_search.sv is a directed testbench with a detector model of two capacitors. The selected one integrates while det_int is high and resets on det_rst, det_preset loads the other with VRNG, and the comparator reads V_A < V_B at the strobe. The testbench covers searches from either side of the optimum, every window length from 1 to 8, the calibration time at N = 1 and N = 8, START at 0 and 63 and optima at the ends of the bank, CAL_EN pulsed low in every cycle of a search, the clock stopped during an integration, the clock stopped as CAL_EN falls (after a search and in the middle of one), and reset. It checks the window against the ranging of START, that det_sel flips after every win and never while det_rst is high, and it counts unknown outputs at every clock edge. tests/test_logic.py runs it in Icarus.
+
+tests/test_cosim.py runs benches/cosim_check.sp, where cal_cosim drives a behavioural stand-in for the detector and latch, and checks that it ends at the optimum with DONE high. It also runs tests/cases/frontend_cosim_check.sp with the same stand-in around frontend_cosim, and checks the final code, that RUN rises 20 ns (four cycles) after DONE and that CAL_EN falls on the same edge.
