@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {input replica, 1/46 of the pair, 50 uA gives 2.3 mA a side} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MB1 l=0.2u w=3.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MB1 l=0.13u w=12.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {cascode replica keeps MB0 at the pair's drain voltage} 440 40 0 0 0.2 0.2 {}
+T {1/46 of a cascode, keeps MB0 at the pair's drain voltage} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MB2 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=NP0}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=IB}
@@ -44,16 +44,16 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NP0}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {1:1 copy of MP0} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MCR l=0.2u w=1.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MCR l=0.13u w=6.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=NXR}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {cascode density at 25 uA} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=RX w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1/92 of a cascode, cascode density at 25 uA} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=RX w=0.5u l=22u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 210 0 0 {name=l25 sig_type=std_logic lab=NXR}
 C {lab_pin.sym} 0 270 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {about 10 kohm, sets the cascode node near 0.25 V} 40 280 0 0 0.2 0.2 {}
+T {about 11.5 kohm, cascode node near 0.21 V at slow, 45 mV above the pair's saturation} 40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 240 0 0 {name=CIP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 210 0 0 {name=l27 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 400 270 0 0 {name=l28 sig_type=std_logic lab=GP}
@@ -82,18 +82,18 @@ C {lab_pin.sym} -20 480 0 0 {name=l40 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 510 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 480 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {46 fingers of 6 um, 2.3 mA, gm near 32 mS} 40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M2P l=0.2u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M2P l=0.13u w=576u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l43 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 480 0 0 {name=l44 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 420 510 0 0 {name=l45 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 420 480 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {small for 2/gmc near 65 ohm at dc, 0.2 um for ro against the output load} 440 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=M2N l=0.2u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {144 fingers of 4 um, gm 36 mS at slow so 2/gmc stays near 55 ohm; 0.2 um gave no better loss with the mixer load} 440 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=M2N l=0.13u w=576u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 0 {name=l47 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 780 480 0 0 {name=l48 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 820 510 0 0 {name=l49 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 820 480 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {small for 2/gmc near 65 ohm at dc, 0.2 um for ro against the output load} 840 520 0 0 0.2 0.2 {}
+T {144 fingers of 4 um, gm 36 mS at slow so 2/gmc stays near 55 ohm; 0.2 um gave no better loss with the mixer load} 840 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=M3P l=0.3u w=360u ng=90 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 510 0 0 {name=l51 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 480 0 0 {name=l52 sig_type=std_logic lab=VPG}
@@ -128,38 +128,34 @@ C {lab_pin.sym} 1180 720 0 0 {name=l68 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1220 750 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 720 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {tail at the replica density, about 45 uA} 1240 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MN1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 690 0 0 {name=l71 sig_type=std_logic lab=VPG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MN1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 690 0 0 {name=l71 sig_type=std_logic lab=DD}
 C {lab_pin.sym} 1580 720 0 0 {name=l72 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1620 750 0 0 {name=l73 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1620 720 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {weak inversion, long for low threshold at 1.08 V} 1640 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MN2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion, wide so the tail keeps 40 mV of margin at slow_cold} 1640 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MN2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 0 {name=l75 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 1980 720 0 0 {name=l76 sig_type=std_logic lab=VCMS}
 C {lab_pin.sym} 2020 750 0 0 {name=l77 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 2020 720 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {weak inversion, long for low threshold at 1.08 V} 2040 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPD l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 0 {name=l79 sig_type=std_logic lab=VPG}
+T {weak inversion, wide so the tail keeps 40 mV of margin at slow_cold} 2040 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPD l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 0 {name=l79 sig_type=std_logic lab=DD}
 C {lab_pin.sym} -20 960 0 0 {name=l80 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 20 930 0 0 {name=l81 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 20 960 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {1/103 of a load, half the tail at balance} 40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 960 0 0 {name=RD w=0.5u l=15.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1/75 of a load, half the tail plus MLS at balance; drain lifted by RLS so MN1 keeps headroom} 40 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 960 0 0 {name=RD w=0.5u l=11.36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 930 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 990 0 0 {name=l84 sig_type=std_logic lab=SD}
-T {103x the load resistor} 440 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPD2 l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {75x the load resistor} 440 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPD2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 990 0 0 {name=l85 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 780 960 0 0 {name=l86 sig_type=std_logic lab=ND2}
-C {lab_pin.sym} 820 930 0 0 {name=l87 sig_type=std_logic lab=SD2}
+C {lab_pin.sym} 820 930 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 960 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {matches MN1 drain voltage} 840 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 960 0 0 {name=RD2 w=0.5u l=15.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 930 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 990 0 0 {name=l90 sig_type=std_logic lab=SD2}
-T {103x the load resistor} 1240 1000 0 0 0.2 0.2 {}
+T {undegenerated diode, holds MN2's drain near MN1's} 840 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 960 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 930 0 0 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 990 0 0 {name=l92 sig_type=std_logic lab=VPG}
@@ -188,3 +184,13 @@ C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=CWGN model=cparasitic C=5f spice
 C {lab_pin.sym} 1600 1170 0 0 {name=l103 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1600 1230 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {gate route} 1640 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MLS l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=l105 sig_type=std_logic lab=VPG}
+C {lab_pin.sym} 1980 1200 0 0 {name=l106 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2020 1230 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {about 7 uA through RLS, narrow so its share of MPD's current stays small} 2040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RLS w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1410 0 0 {name=l109 sig_type=std_logic lab=DD}
+C {lab_pin.sym} 0 1470 0 0 {name=l110 sig_type=std_logic lab=VPG}
+T {38 kohm level shift, about 0.25 V between MN1's drain and the load gates} 40 1480 0 0 0.2 0.2 {}
