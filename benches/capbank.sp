@@ -6,7 +6,7 @@ capacitor bank admittance at 3 GHz
 vdd vdd 0 {vdd}
 va a 0 dc 0 ac 1
 vb b 0 0
-xbank vdd 0 a b d0 d1 d2 d3 d4 d5 capbank
+xbank vdd 0 a b d0 d1 d2 d3 d4 d5 0 capbank
 
 vd0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}

@@ -18,7 +18,7 @@ rbw bwl bwn 1.885
 cbw bwp bwn 30f
 cpadp bwp 0 100f
 cpadn bwn 0 100f
-xbank vdd vss bwn xn vdd 0 0 0 0 vdd capbank
+xbank vdd vss bwn xn vdd 0 0 0 0 vdd 0 capbank
 
 * lnta cmfb, common-mode test current and an ac short for the sense node
 icmp 0 rfp dc 0 ac 0

@@ -20,7 +20,7 @@ xbuf_strobe strobe DSTROBE VDD VSS sg13g2_buf_2
 * signal path
 xbias VDD VSS IREF VDD ib_lnta ib_ota_i ib_ota_q ib_det vcm vmid vrng bias
 xlnta VDD VSS INP INN outp outn BWP xn ib_lnta vmid lnta
-xbank VDD VSS BWN xn d0 d1 d2 d3 d4 d5 capbank
+xbank VDD VSS BWN xn d0 d1 d2 d3 d4 d5 det_rst capbank
 xmixer VSS outp outn LO0 LO90 LO180 LO270 bip bin bqp bqn vcm mixer
 xtia_i VDD VSS bip bin OUTIP OUTIN vcm ib_ota_i tia
 xtia_q VDD VSS bqp bqn OUTQP OUTQN vcm ib_ota_q tia
