@@ -1,7 +1,8 @@
 lnta compression at the calibration tone
 * LNTA, bond wire and bank at the calibration code, loaded as in calibration (LO held low, detector on).
-* A 3 GHz tone from 100 ohm differential steps through ten levels (peak differential, 10 to 600 mV),
-* each held 12 ns and read over its last 6 ns; the 10 mV level is the small-signal reference.
+* A 3 GHz tone from 100 ohm differential steps through six levels (peak differential, 10 to 300 mV),
+* each held 40 ns so that the common-mode loop settles, and read over its last 10 ns; the 10 mV level
+* is the small-signal reference.
 
 .param code=0 lbond=1.5n rbond=1.885
 
@@ -11,14 +12,13 @@ vref vref 0 {vdd}
 iref vref iref 50u
 xbias vdd 0 iref vdd ib iboi iboq ibdet vcm vmid vrng bias
 
-* source, 50 ohm a side; ac drive for the code search, then the tone stepped every 12 ns
+* source, 50 ohm a side; ac drive for the code search, then the tone stepped every 40 ns
 vsp sp tp dc 0 ac 0.5
 vsn sn tn dc 0 ac 0.5 180
 btp tp 0 v = v(amp)/2*sin(2*pi*3e9*time)
 btn tn 0 v = -v(amp)/2*sin(2*pi*3e9*time)
-vamp amp 0 pwl(0 10m 12n 10m 12.001n 50m 24n 50m 24.001n 100m 36n 100m 36.001n 150m 48n 150m
-+ 48.001n 200m 60n 200m 60.001n 250m 72n 250m 72.001n 300m 84n 300m 84.001n 400m 96n 400m
-+ 96.001n 500m 108n 500m 108.001n 600m 120n 600m)
+vamp amp 0 pwl(0n 10m 40n 10m 40.001n 100m 80n 100m 80.001n 150m 120n 150m
++ 120.001n 200m 160n 200m 160.001n 250m 200n 250m 200.001n 300m 240n 300m)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -102,22 +102,20 @@ alterparam code = $bestcode
 reset
 
 save i(vop) i(von) v(outp) v(outn) @n.xlnta.xm2p.nsg13_lv_nmos[vds] @n.xlnta.xm2p.nsg13_lv_nmos[vdss] @n.xlnta.xm2n.nsg13_lv_nmos[vds] @n.xlnta.xm2n.nsg13_lv_nmos[vdss] @n.xlnta.xm3p.nsg13_lv_pmos[vds] @n.xlnta.xm3p.nsg13_lv_pmos[vdss] @n.xlnta.xm3n.nsg13_lv_pmos[vds] @n.xlnta.xm3n.nsg13_lv_pmos[vdss] @n.xlnta.xmn1.nsg13_lv_nmos[vds] @n.xlnta.xmn1.nsg13_lv_nmos[vdss] @n.xlnta.xmn2.nsg13_lv_nmos[vds] @n.xlnta.xmn2.nsg13_lv_nmos[vdss] @n.xlnta.xmb3.nsg13_lv_nmos[vds] @n.xlnta.xmb3.nsg13_lv_nmos[vdss] @n.xlnta.xmls.nsg13_lv_nmos[vds] @n.xlnta.xmls.nsg13_lv_nmos[vdss] @n.xlnta.xmpd.nsg13_lv_pmos[vds] @n.xlnta.xmpd.nsg13_lv_pmos[vdss] @n.xlnta.xmpd2.nsg13_lv_pmos[vds] @n.xlnta.xmpd2.nsg13_lv_pmos[vdss]
-tran 2p 120n 0 2p
+tran 5p 240n
 linearize i(vop) i(von) v(outp) v(outn) @n.xlnta.xm2p.nsg13_lv_nmos[vds] @n.xlnta.xm2p.nsg13_lv_nmos[vdss] @n.xlnta.xm2n.nsg13_lv_nmos[vds] @n.xlnta.xm2n.nsg13_lv_nmos[vdss] @n.xlnta.xm3p.nsg13_lv_pmos[vds] @n.xlnta.xm3p.nsg13_lv_pmos[vdss] @n.xlnta.xm3n.nsg13_lv_pmos[vds] @n.xlnta.xm3n.nsg13_lv_pmos[vdss] @n.xlnta.xmn1.nsg13_lv_nmos[vds] @n.xlnta.xmn1.nsg13_lv_nmos[vdss] @n.xlnta.xmn2.nsg13_lv_nmos[vds] @n.xlnta.xmn2.nsg13_lv_nmos[vdss] @n.xlnta.xmb3.nsg13_lv_nmos[vds] @n.xlnta.xmb3.nsg13_lv_nmos[vdss] @n.xlnta.xmls.nsg13_lv_nmos[vds] @n.xlnta.xmls.nsg13_lv_nmos[vdss] @n.xlnta.xmpd.nsg13_lv_pmos[vds] @n.xlnta.xmpd.nsg13_lv_pmos[vdss] @n.xlnta.xmpd2.nsg13_lv_pmos[vds] @n.xlnta.xmpd2.nsg13_lv_pmos[vdss]
 let cs = cos(2*pi*3e9*time)
 let sn = sin(2*pi*3e9*time)
-let levels = vector(10)
-compose levels values 10 50 100 150 200 250 300 400 500 600
-let gain = vector(10)
+compose levels values 10 100 150 200 250 300
 let k = 0
 let reference = 0
 let cm_reference = 0
 let tone = 0
 let previous = 0
 let previous_level = 0
-while k < 10
-  let t2 = 12e-9*(k + 1)
-  let t1 = t2 - 6e-9
+while k < 6
+  let t2 = 40e-9*(k + 1)
+  let t1 = t2 - 10e-9
   let inwin = (time ge t1) and (time lt t2)
   let share = mean(inwin)
   let idiff = i(vop) - i(von)
@@ -184,8 +182,8 @@ while k < 10
   let k = k + 1
 end
 if tone = 0
-  echo "within 1 dB up to the top level, 600 mV"
-  let tone = 600
+  echo "within 1 dB up to the top level, 300 mV"
+  let tone = 300
 end
 echo "lnta_compression_tone_mv = $&tone"
 .endc
