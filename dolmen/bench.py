@@ -11,7 +11,8 @@ F_LO = 1e9
 WANTED = F_LO + 20e6
 THIRD = 3 * F_LO + 30e6
 CAL_TONE = 3 * F_LO
-CAL_AMPLITUDE = 0.1
+# the LNTA's common-mode loop leaves saturation near 180 mV at slow (caltone bench)
+CAL_AMPLITUDE = 0.15
 TONE_AMPLITUDE = 2e-3
 WINDOW = 100e-9
 

@@ -62,6 +62,8 @@ The rows from hrr3 to routing are the specification's. The specification holds h
 
 The whole continuous-integration run took about 25 minutes on 8 cores. The times are wall-clock times of single-threaded runs, eight at a time, taken from the run folders.
 
+Since that run the notch bench loads the LNTA with the mixer (LO held low) and the detector, the carry bench reads the bank at 3 GHz after each carry with the midpoint clamp, and the caltone bench steps the calibration tone to find the LNTA's 1 dB point. Single runs of these at slow, on a machine shared with other simulations, took about 4, 9 and 18 minutes.
+
 ## Pins of dolmen_trap
 
 | Pin | Direction | Function |
@@ -77,7 +79,7 @@ The whole continuous-integration run took about 25 minutes on 8 cores. The times
 | DRST, DINT, DHOLD, DPRESET, DSTROBE | in | detector and latch controls from cal_search |
 | CMP | out | latch result to cal_search, 1 when V_INT is below V_HOLD |
 
-Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 100 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search is described in doc/calibration_logic.md and the detector in doc/detector.md.
+Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 150 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search is described in doc/calibration_logic.md and the detector in doc/detector.md.
 
 ## Use
 
