@@ -136,12 +136,12 @@ C {lab_pin.sym} 960 490 0 0 {name=l71 lab=LADDER12}
 C {lab_pin.sym} 960 550 0 0 {name=l72 lab=LADDER11}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 1000 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=R13 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 490 0 0 {name=l73 lab=LADDER13}
+C {lab_pin.sym} 1280 490 0 0 {name=l73 lab=VRNG}
 C {lab_pin.sym} 1280 550 0 0 {name=l74 lab=LADDER12}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 1320 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=R14 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=l75 lab=LADDER14}
-C {lab_pin.sym} 1600 550 0 0 {name=l76 lab=LADDER13}
+C {lab_pin.sym} 1600 550 0 0 {name=l76 lab=VRNG}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 1640 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 520 0 0 {name=R15 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 490 0 0 {name=l77 lab=VMID}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 2880 490 0 0 {name=l83 lab=LADDER18}
 C {lab_pin.sym} 2880 550 0 0 {name=l84 lab=LADDER17}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 2920 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R19 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 750 0 0 {name=l85 lab=VRNG}
+C {lab_pin.sym} 0 750 0 0 {name=l85 lab=LADDER19}
 C {lab_pin.sym} 0 810 0 0 {name=l86 lab=LADDER18}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R20 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 0 {name=l87 lab=LADDER20}
-C {lab_pin.sym} 320 810 0 0 {name=l88 lab=VRNG}
+C {lab_pin.sym} 320 810 0 0 {name=l88 lab=LADDER19}
 T {one of 30 equal 400 ohm segments, 100 uA at 1.2 V} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R21 w=1u l=1.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l89 lab=LADDER21}

@@ -11,7 +11,7 @@ F_LO = 1e9
 WANTED = F_LO + 20e6
 THIRD = 3 * F_LO + 30e6
 CAL_TONE = 3 * F_LO
-CAL_AMPLITUDE = 0.1
+CAL_AMPLITUDE = 0.15
 TONE_AMPLITUDE = 2e-3
 WINDOW = 100e-9
 
@@ -90,7 +90,7 @@ def lo_held_low():
     return "\n".join(lines) + "\n"
 
 
-def top(codes="c0 c1 c2 c3 c4 c5", control="drst dint dhold dpreset dstrobe", cmp="cmp"):
+def top(codes="c0 c1 c2 c3 c4 c5", control="drst dint dsel dpreset daz dstrobe", cmp="cmp"):
     return (f"xfe vdd 0 inp inn bwp bwn lo0 lo90 lo180 lo270 iref outip outin outqp outqn cal_en "
             f"{codes} {control} {cmp} dolmen_trap\n"
             "cl_ip outip 0 1p\ncl_in outin 0 1p\ncl_qp outqp 0 1p\ncl_qn outqn 0 1p\n")
@@ -113,7 +113,7 @@ def input_resistors():
 
 def detector_controls(enabled):
     return f"vcal_en cal_en 0 {'{vdd}' if enabled else 0}\n" + \
-        "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dhold", "dpreset", "dstrobe"))
+        "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dsel", "dpreset", "daz", "dstrobe"))
 
 
 def sweep(corner, inductance, name="sweep"):
