@@ -3,19 +3,19 @@ import sys
 import numpy as np
 
 from dolmen import measure, spice
-from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, Corner,
-                          bond_wire, input_resistors, lo_drive, preamble, supplies, sweep, top)
+from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, STEP_CAP, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, Corner,
+                          bench_buffers, bond_wire, input_resistors, preamble, supplies, sweep, top)
 from dolmen.cosim import logic_block
 
 INDUCTANCE = 1.5e-9
 START_OFFSET = 4
 CLOCK = 5e-9
 RESET_END = 7.5e-9
-CAL_START = 10e-9
-CAL_END = 460e-9
+CAL_LIMIT = 600e-9
 SETTLE = 30e-9
-COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "d0", "d1", "d2", "d3", "d4", "d5", "done",
-           "lo0", "ilo0", "lo90", "ilo90", "lo180", "ilo180", "lo270", "ilo270"]
+PHASES = ("lo0", "lo90", "lo180", "lo270")
+COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "iref", "d0", "d1", "d2", "d3", "d4", "d5", "done", "run",
+           "cal_en"] + [name for phase in PHASES for name in (phase, f"i{phase}")]
 
 
 def tia_response(corner):
@@ -24,7 +24,7 @@ def tia_response(corner):
         "xtia vdd 0 inp inn outp outn vcm ib_i tia\n"
         "iin inp inn dc 0 ac 1\n"
         "clp outp 0 1p\ncln outn 0 1p\n"
-        ".control\nset num_threads=1\nac lin 3 20e6 30e6\n"
+        f".control\nset num_threads=1\nac lin 3 {WANTED - F_LO:g} {THIRD - 3 * F_LO:g}\n"
         "wrdata tia.txt mag(v(outp)-v(outn))\n.endc\n.end\n")
     spice.run(deck, corner.folder, "tia")
     frequency, magnitude = spice.read_table(corner.folder / "tia.txt", 1)
@@ -33,33 +33,59 @@ def tia_response(corner):
     return magnitude[0, 0], magnitude[2, 0]
 
 
-def stimulus():
-    # calibration tone alone until CAL_END, then the two tones; every switch lands on a zero crossing
-    gate_cal = f"(time < {CAL_END:g})"
-    gate_run = f"(time >= {CAL_END:g})"
-    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*{gate_cal}"
-                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*(time-{CAL_END:g}))*{gate_run}"
-                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*(time-{CAL_END:g}))*{gate_run}")
+def stimulus(vdd):
+    # the calibration tone until run rises, then the two tones
+    gate = f"v(run_a)/{vdd:g}"
+    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*(1-{gate})"
+                  f" + {TONE_AMPLITUDE / 2:g}*(sin(2*pi*{WANTED:g}*time) + sin(2*pi*{THIRD:g}*time))*{gate}")
     return (f"bsp sp 0 v = {expression}\n"
             f"bsn sn 0 v = -({expression})\n" + input_resistors())
 
 
-def logic(start_code):
-    return logic_block(start_code, clock=CLOCK, reset_end=RESET_END, cal_start=CAL_START, cal_end=CAL_END)
+def lo_idle():
+    # four 25 % phases through 25 ohm with 30 ps edges, parked a second away until run rises
+    lines = []
+    for name in PHASES:
+        lines.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} 1 30p 30p 215p {1 / F_LO:g})")
+        lines.append(f"r{name} {name}_src {name} 25")
+    return "\n".join(lines) + "\n"
+
+
+def lo_start(vdd):
+    # the LO starts a nanosecond after the pause at run; an LO that ran from the start would
+    # put its edges, and so the simulator's time points, into the whole calibration
+    lines = []
+    for index, name in enumerate(PHASES):
+        lines.append(f"let delay = time[length(time)-1] + {1e-9 + index * 0.25 / F_LO:g}")
+        lines.append(f"alter @v{name}[pulse] = [ 0 {vdd:g} $&delay 30p 30p 215p {1 / F_LO:g} ]")
+    return "\n".join(lines) + "\n"
 
 
 def transient(corner, start_code):
-    stop = CAL_END + SETTLE + WINDOW
-    saved = ("v(inp) v(inn) v(outip) v(outin) i(vdd) "
-             "v(xfe.d0) v(xfe.d1) v(xfe.d2) v(xfe.d3) v(xfe.d4) v(xfe.d5) v(done_a) "
-             "v(lo0_src) i(vlo0) v(lo90_src) i(vlo90) v(lo180_src) i(vlo180) v(lo270_src) i(vlo270)")
+    # the run pauses when run rises, starts the LO and stops SETTLE + WINDOW later
+    limit = RESET_END + 16 * CLOCK + CAL_LIMIT
+    saved = ("v(inp) v(inn) v(outip) v(outin) i(vdd) i(vref) "
+             "v(xfe.d0) v(xfe.d1) v(xfe.d2) v(xfe.d3) v(xfe.d4) v(xfe.d5) v(done_a) v(run_a) v(cal_en) "
+             + " ".join(f"v({phase}_src) i(v{phase})" for phase in PHASES))
     deck = preamble(corner, "* whole front end: calibration, then two tones") + supplies() \
-        + bond_wire(INDUCTANCE) + lo_drive(CAL_END) + stimulus() + logic(start_code) + top() \
-        + f".tran 5p {stop:g}\n" \
-        + f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave {saved}\nrun\n" \
+        + bond_wire(INDUCTANCE) + lo_idle() + stimulus(corner.vdd) + top() + bench_buffers() \
+        + logic_block(start_code, clock=CLOCK, reset_end=RESET_END) \
+        + f".tran 5p {limit + SETTLE + WINDOW + 2e-9:g} 0 {STEP_CAP:g}\n" \
+        + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
+        + f"save {saved}\n" \
+        + f"stop when v(run_a) > {corner.vdd / 2:g}\nrun\n" \
+        + f"let tail_end = time[length(time)-1] + {SETTLE + WINDOW + 1e-9:g}\n" \
+        + lo_start(corner.vdd) + "delete all\nstop when time > $&tail_end\nresume\n" \
         + f"wrdata run.txt {saved}\n.endc\n.end\n"
     spice.run(deck, corner.folder, "run")
     return spice.read_columns(corner.folder / "run.txt", COLUMNS)
+
+
+def first_rise(time, wave, level, name):
+    above = np.flatnonzero(wave > level)
+    if len(above) == 0:
+        raise measure.MeasurementError(f"{name} never rises")
+    return time[above[0]]
 
 
 def main():
@@ -71,11 +97,16 @@ def main():
     tia_wanted, tia_third = tia_response(corner)
 
     time, column = transient(corner, start_code)
-    start = CAL_END + SETTLE
-    at_end = np.searchsorted(time, CAL_END) - 1
-    if column["done"][at_end] < 0.8 * corner.vdd:
-        print(f"calibration did not finish by {CAL_END * 1e9:g} ns (DONE low)", file=sys.stderr)
-        return 1
+    half = corner.vdd / 2
+    enabled = first_rise(time, column["cal_en"], half, "CAL_EN")
+    running = first_rise(time, column["run"], half, "run")
+
+    # The testbench's sequencer ends a search that has not raised DONE after 620 ns, so a
+    # search that never finishes is reported by cal_done and cal_time_ns, and the code it left
+    # is still measured.
+    done = column["done"][time < running].max() > half
+    finished = first_rise(time, column["done"], half, "DONE") if done else running
+    start = running + SETTLE
     code = measure.code_from_bits([column[f"d{bit}"][-1] for bit in range(6)], corner.vdd)
 
     v_in = column["vinp"] - column["vinn"]
@@ -87,16 +118,20 @@ def main():
 
     hrr3 = measure.hrr3_db(wanted_out, third_out, source, source, tia_wanted, tia_third)
     gain = measure.conversion_gain_db(wanted_out, wanted_in)
-    power = measure.average_power_mw(time, -column["ivdd"], corner.vdd, start, start + WINDOW)
+    core_power = measure.average_power_mw(time, -column["ivdd"], corner.vdd, start, start + WINDOW)
+    iref_power = measure.average_power_mw(time, -column["iref"], corner.vdd, start, start + WINDOW)
     lo_power = sum(measure.average_power_mw(time, -column[f"i{phase}"] * column[phase], 1.0, start, start + WINDOW)
-                   for phase in ("lo0", "lo90", "lo180", "lo270"))
+                   for phase in PHASES)
 
     print(f"hrr3_db = {hrr3:.3f}")
     print(f"conv_gain_db = {gain:.3f}")
-    print(f"power_mw = {power:.3f}")
+    print(f"power_mw = {core_power + iref_power:.3f}")
+    print(f"iref_power_mw = {iref_power:.3f}")
     print(f"lo_power_mw = {lo_power:.3f}")
     print(f"cal_code = {code}")
     print(f"cal_miss_codes = {abs(code - optimum)}")
+    print(f"cal_done = {int(done)}")
+    print(f"cal_time_ns = {(finished - enabled) * 1e9:.1f}")
     print(f"swept_optimum = {optimum}")
     print(f"best_hrr3_code = {best_hrr3}")
     print(f"start_code = {start_code}")

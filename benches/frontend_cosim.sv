@@ -1,7 +1,9 @@
 // Sequencer of the whole-circuit testbench around cal_search. It raises
 // cal_en CAL_START cycles after reset, drops it exactly DONE_DELAY cycles
 // after done rises and raises run on that same edge, so the tone window
-// starts at a fixed delay after DONE.
+// starts at a fixed delay after DONE. A search that has not raised done
+// TIMEOUT cycles after cal_en rose is ended the same way, so the testbench
+// still measures the code that it left.
 //
 // | din bit | signal     |   | dout bit | signal     |
 // |---------|------------|---|----------|------------|
@@ -17,7 +19,8 @@
 // |         |            |   | 5..0     | code       |
 module frontend_cosim #(
     parameter int CAL_START  = 4,
-    parameter int DONE_DELAY = 4
+    parameter int DONE_DELAY = 4,
+    parameter int TIMEOUT    = 124
 ) (
     input  logic [8:0]  din,
     output logic [14:0] dout
@@ -29,6 +32,10 @@ module frontend_cosim #(
   logic       cal_en, run;
   logic [7:0] wait_count;
   logic [7:0] done_count;
+  logic [7:0] cal_count;
+  logic       finished;
+
+  assign finished = done || cal_count == 8'(TIMEOUT);
 
   assign clk   = din[0];
   assign rst_n = din[1];
@@ -55,11 +62,13 @@ module frontend_cosim #(
       run        <= 1'b0;
       wait_count <= 8'd0;
       done_count <= 8'd0;
+      cal_count  <= 8'd0;
     end else if (!run && !cal_en) begin
       if (wait_count == 8'(CAL_START - 1)) cal_en <= 1'b1;
       else wait_count <= wait_count + 8'd1;
-    end else if (cal_en && done) begin
-      if (done_count == 8'(DONE_DELAY - 1)) begin
+    end else if (cal_en) begin
+      if (!finished) cal_count <= cal_count + 8'd1;
+      else if (done_count == 8'(DONE_DELAY - 1)) begin
         cal_en <= 1'b0;
         run    <= 1'b1;
       end else begin

@@ -1,11 +1,13 @@
 import sys
 
 from dolmen import measure, spice
-from dolmen.bench import (F_LO, TONE_AMPLITUDE, WANTED, WINDOW, Corner, bond_wire, code_sources,
+from dolmen.bench import (F_LO, STEP_CAP, TONE_AMPLITUDE, WANTED, Corner, bond_wire, code_sources,
                           detector_controls, input_resistors, lo_drive, open_branch, preamble, supplies, sweep,
                           top)
 
 SETTLE = 30e-9
+# one period of the 20 MHz IF, since only the wanted tone is measured here
+WINDOW = 50e-9
 INDUCTANCES = (1.5e-9, 1.2e-9)
 
 
@@ -16,7 +18,7 @@ def gain(corner, branch, code, name):
         + f"vsp sp 0 sin(0 {TONE_AMPLITUDE / 2:g} {WANTED:g})\n" \
         + f"vsn sn 0 sin(0 {-TONE_AMPLITUDE / 2:g} {WANTED:g})\n" \
         + input_resistors() + top() \
-        + f".tran 5p {stop:g}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
+        + f".tran 5p {stop:g} 0 {STEP_CAP:g}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
         + "save v(inp) v(inn) v(outip) v(outin)\nrun\n" \
         + f"wrdata {name}.txt v(inp) v(inn) v(outip) v(outin)\n.endc\n.end\n"
     spice.run(deck, corner.folder, name)

@@ -4,6 +4,8 @@ from pathlib import Path
 
 from dolmen import spice
 
+# the largest step of a whole-circuit transient, a twelfth of a 3 GHz period
+STEP_CAP = 25e-12
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -37,10 +39,11 @@ def preamble(corner, title):
         f".include {STDCELLS}",
         f".include {ROOT}/design/tia.spice",
         f".include {ROOT}/design/frontend.spice",
-        # gear at reltol 1e-3 runs the whole-circuit transient three times faster than at 1e-4.
-        # At fast both methods stopped on a timestep too small near 250 ns until every node
-        # got 1 Tohm to ground.
-        ".option method=gear reltol=1e-3 rshunt=1e12",
+        # Trapezoidal integration, because gear damps the bond wire's resonance (Q near 15 at
+        # 3 GHz) at any step that is a sizeable part of its period and so moves the notch.
+        # Every node gets 1 Tohm to ground, without which both methods stopped on a timestep
+        # too small at fast.
+        ".option method=trap reltol=1e-3 rshunt=1e12",
         f".param vdd={corner.vdd}",
         "",
     ])
@@ -97,6 +100,13 @@ def top(codes="c0 c1 c2 c3 c4 c5", control="drst dint dsel dpreset daz dstrobe",
             "cl_ip outip 0 1p\ncl_in outin 0 1p\ncl_qp outqp 0 1p\ncl_qn outqn 0 1p\n")
 
 
+def bench_buffers(driven=True):
+    """The testbench's own buffers of DONE and RUN, placed after the top level in every deck
+    of a bench, because ngspice draws mismatch in the order of the instances."""
+    ties = "" if driven else "vdone_d done_d 0 0\nvrun_d run_d 0 0\n"
+    return ties + "xdone done_a done_d vdd 0 sg13g2_buf_2\nxrun run_a run_d vdd 0 sg13g2_buf_2\n"
+
+
 def bit_sources(prefix, node, code, suffix=""):
     """Six DC sources that put a code on nodes {node}0{suffix} to {node}5{suffix}, least significant first."""
     return "".join(f"v{prefix}{bit} {node}{bit}{suffix} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n"
@@ -127,7 +137,7 @@ def sweep(corner, inductance, name="sweep"):
     deck = preamble(corner, f"* {name}: LNTA, bond wire and bank over the codes") + supplies() \
         + bond_wire(inductance) + lo_held_low() + code_sources(0) + detector_controls(True) \
         + "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180\n" + input_resistors() \
-        + top() + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
+        + top() + bench_buffers(driven=False) + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
     spice.run(deck, corner.folder, name)
     frequency, magnitude = spice.read_table(corner.folder / f"{name}.txt", 1)
     if len(frequency) != 192:
