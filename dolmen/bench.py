@@ -42,8 +42,10 @@ def preamble(corner, title):
         # Trapezoidal integration, because gear damps the bond wire's resonance (Q near 15 at
         # 3 GHz) at any step that is a sizeable part of its period and so moves the notch.
         # Every node gets 1 Tohm to ground, without which both methods stopped on a timestep
-        # too small at fast.
-        ".option method=trap reltol=1e-3 rshunt=1e12",
+        # too small at fast. No operating point of the whole circuit converges without gmin
+        # stepping, so the direct attempt is skipped (noopiter), which halves the 64-code sweep
+        # and gives the same figures.
+        ".option method=trap reltol=1e-3 rshunt=1e12 noopiter",
         f".param vdd={corner.vdd}",
         "",
     ])
