@@ -4,8 +4,11 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 COSIM     := build/cosim/cal_cosim.so
 CONFIG    := signoff/frontend.toml
 PYTHON    ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TOP ?= core
 
-.PHONY: all netlist cosim typ corners test signoff layout pex model mc cal datasheet clean
+.PHONY: all netlist cosim typ corners test signoff layout lvs-netlist pex model mc cal datasheet clean
 
 all: netlist cosim
 
@@ -40,7 +43,24 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-layout pex:
+layout: build/layout/$(LAYOUT_TOP).gds
+
+# the drawing script prints the branch routes' resistance into the log
+build/layout/%.gds: layout/core.tcl tools/extblock.py
+	@mkdir -p build/layout
+	CORE_TOP=$* CORE_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
+	$(KLAYOUT_PYTHON) tools/extblock.py $@
+	@grep "branch_route_ohm" build/layout/$*.log || true
+
+# netlists for LVS: the estimated wire loads are left out, since the layout has its own
+lvs-netlist: $(CELLS:%=build/lvs/%.spice)
+
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
+
+pex:
 	@echo "make $@: the core is not drawn yet (listed in signoff/pending)"; exit 1
 
 model mc cal datasheet:
