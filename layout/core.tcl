@@ -469,11 +469,321 @@ proc draw_bank {x0 y0} {
     }
 }
 
+
+# LNTA sizes, as in the lnta schematic: name {kind w l ng drain gate source}
+set lnta_mos {
+    M1P {nmos 276 0.13 46 XN GP VSS}
+    M1N {nmos 276 0.13 46 XP GN VSS}
+    M2P {nmos 576 0.13 144 OUTN VCAS XN}
+    M2N {nmos 576 0.13 144 OUTP VCAS XP}
+    M3P {pmos 360 0.3 90 OUTN VPG SLN}
+    M3N {pmos 360 0.3 90 OUTP VPG SLP}
+    MN1 {nmos 80 0.5 16 DD VMID NT}
+    MN2 {nmos 80 0.5 16 ND2 VCMS NT}
+    MB0 {nmos 6.0 0.13 1 NB0 IB VSS}
+    MB1 {nmos 12.5 0.13 1 IB VCAS NB0}
+    MB2 {nmos 2.6 0.13 1 NP0 IB VSS}
+    MCR {nmos 6.26 0.13 1 VCAS VCAS NXR}
+    MB3 {nmos 5.2 0.13 1 NT IB VSS}
+    MLS {nmos 1.2 0.13 1 VPG IB VSS}
+    MP0 {pmos 4 0.5 1 NP0 NP0 VDD}
+    MP1 {pmos 4 0.5 1 VCAS NP0 VDD}
+    MPD {pmos 4.8 0.3 1 DD VPG SD}
+    MPD2 {pmos 8 0.3 2 ND2 ND2 VDD}
+}
+# name {w l top bottom}
+set lnta_res {
+    RX {0.5 22 NXR VSS}
+    RBP {0.5 38 IB GP}
+    RBN {0.5 38 IB GN}
+    RLN {10 2.8 VDD SLN}
+    RLP {10 2.8 VDD SLP}
+    RSP {0.5 19 OUTP VCMS}
+    RSN {0.5 19 OUTN VCMS}
+    RD {0.5 11.36 VDD SD}
+    RLS {0.5 72 DD VPG}
+}
+# name {side top bottom}
+set lnta_cap {
+    CIP {57.7 INP GP}
+    CIN {57.7 INN GN}
+    CC {20 VDD VPG}
+}
+
+# LNTA
+
+proc lnta_row_units {names} {
+    global lnta_mos
+    array set mos $lnta_mos
+    set units {}
+    foreach name $names {
+        lassign $mos($name) kind w l ng d g s
+        lappend units [list $name $kind $w $l $ng $d $g $s]
+    }
+    return $units
+}
+
+# nets of a row, in level order
+proc row_nets {units} {
+    set nets {}
+    foreach u $units {
+        foreach n [lrange $u 5 7] { if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    }
+    return $nets
+}
+
+# a row of transistors in units of nf fingers; returns the y above its levels
+proc mos_row {units y x0} {
+    upvar trunk trunk level_used level_used
+    set kind [lindex $units 0 1]
+    set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+    set nets [row_nets $units]
+    if {[lsearch $nets $body] < 0} { lappend nets $body }
+    set wf 0
+    foreach u $units { set wf [expr {max($wf, double([lindex $u 2]) / [lindex $u 4])}] }
+    set yc [expr {$y + $wf / 2.0 + 1.0}]
+    set y_level [expr {$yc + $wf / 2.0 + 1.3}]
+    set y_level [stack_levels $nets $y_level]
+    set span($body) {}
+    foreach n $nets { set span($n) {} }
+
+    set x [expr {$x0 + 1.6}]
+    foreach u $units {
+        lassign $u name ukind w l nf d g s
+        set p [expr {$l + 0.38}]
+        set x [expr {$x + $nf * $p / 2.0 + 0.9}]
+        place [$ukind $w $l $nf] $name $x $yc
+        set wu [expr {double($w) / $nf}]
+        lassign [strips $x $nf $l] drains sources
+        foreach xd $drains { riser $xd $yc $level($d) ; lappend span($d) $xd }
+        foreach xd $sources { riser $xd $yc $level($s) ; lappend span($s) $xd }
+        set yg [expr {$yc + $wu / 2.0 + 0.22}]
+        set xe [expr {[lindex $drains 0] - 0.7}]
+        set xg [expr {$x + ($nf - 1) * $p / 2.0 + 0.13}]
+        rect metal1 [expr {$xe - 0.15}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
+        stack $xe $yg 1 2 0.2 0.05
+        vwire metal2 $xe $yg $level($g) 0.2
+        stack $xe $level($g) 2 3 0.2 0.05
+        lappend span($g) $xe
+        set yb [expr {2 * $yc - $yg}]
+        rect metal1 [expr {$x - ($nf - 1) * $p / 2.0 - 0.25}] [expr {$yb - 0.105}] [expr {$x + ($nf - 1) * $p / 2.0 + 0.25}] [expr {$yb + 0.105}]
+        set x [expr {$x + $nf * $p / 2.0 + 0.5}]
+    }
+    set x_end [expr {$x + 0.6}]
+
+    # body tie under the row
+    set yt [expr {$y - 0.1}]
+    if {$kind eq "nmos"} {
+        tap $x0 $yt $x_end
+    } else {
+        tap $x0 $yt $x_end nsub
+        rect nwell [expr {$x0 - 0.6}] [expr {$yt - 0.9}] [expr {$x_end + 0.6}] [expr {$yc + $wf / 2.0 + 0.8}]
+    }
+    stack [expr {$x0 + 0.3}] $yt 1 2
+    vwire metal2 [expr {$x0 + 0.3}] $yt $level($body) 0.3
+    stack [expr {$x0 + 0.3}] $level($body) 2 3 0.2 0.05
+    lappend span($body) [expr {$x0 + 0.3}]
+
+    foreach n $nets { level_line $n $level($n) $span($n) }
+    return [expr {$y_level + 0.6}]
+}
+
+proc net_pitch {n} {
+    if {[lsearch {XP XN OUTP OUTN VSS VDD} $n] >= 0} { return 1.6 }
+    return 0.8
+}
+
+proc level_width {n} { return [expr {[net_pitch $n] > 1 ? 1.0 : 0.4}] }
+
+# levels from y upwards, spaced by their widths; returns the y above the last
+proc stack_levels {nets y} {
+    upvar level level
+    set previous 0
+    foreach n $nets {
+        set w [level_width $n]
+        set y [expr {$y + ($previous + $w) / 2.0 + ($previous > 0 ? 0.4 : 0)}]
+        set level($n) $y
+        set previous $w
+    }
+    return [expr {$y + $previous / 2.0}]
+}
+
+# a riser on Metal2 from a strip at (x, y) to a level
+proc riser {x y yl} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.12}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    vwire metal2 $x [expr {$y - 0.15}] $yl 0.2
+    stack $x $yl 2 3 0.2 0.05
+}
+
+# a level on Metal3 from its terminals out to the net's trunk
+proc level_line {n y xs} {
+    upvar trunk trunk level_used level_used
+    set xs [lsort -real $xs]
+    set w [level_width $n]
+    hwire metal3 [expr {$trunk($n) - 0.3}] [expr {[lindex $xs end] + 0.3}] $y $w
+    stack $trunk($n) $y 3 4
+    lappend level_used($n) $y
+}
+
+# resistors standing side by side under a band of levels
+proc res_row {names y x0} {
+    global lnta_res
+    upvar trunk trunk level_used level_used
+    array set res $lnta_res
+    set nets {}
+    set hmax 0
+    foreach name $names {
+        lassign $res($name) w l top bottom
+        foreach n [list $top $bottom] { if {[lsearch $nets $n] < 0} { lappend nets $n } }
+        set hmax [expr {max($hmax, $l + 1.0)}]
+    }
+    set y_top [expr {$y + $hmax + 0.6}]
+    set y_level [stack_levels $nets [expr {$y_top + 1.2}]]
+    foreach n $nets { set span($n) {} }
+    set x $x0
+    foreach name $names {
+        lassign $res($name) w l top bottom
+        set x [expr {$x + $w / 2.0 + 0.6}]
+        set contact [expr {$l / 2.0 + 0.28}]
+        set yc [expr {$y_top - $contact}]
+        place [device rppd w $w l $l m 1 bar 0 guard 0] $name $x $yc
+        set yt [expr {$yc + $contact}]
+        set yb [expr {$yc - $contact}]
+        rect metal2 [expr {$x - 0.18}] [expr {$yt - 0.25}] [expr {$x + 0.18}] [expr {$yt + 0.25}]
+        vwire metal2 $x $yt $level($top) 0.2
+        stack $x $level($top) 2 3 0.2 0.05
+        lappend span($top) $x
+        set xj [expr {$x + $w / 2.0 + 0.45}]
+        rect metal2 [expr {$x - 0.18}] [expr {$yb - 0.18}] [expr {$xj + 0.1}] [expr {$yb + 0.18}]
+        vwire metal2 $xj $yb $level($bottom) 0.2
+        stack $xj $level($bottom) 2 3 0.2 0.05
+        lappend span($bottom) $xj
+        set x [expr {$xj + 0.8}]
+    }
+    foreach n $nets { level_line $n $level($n) $span($n) }
+    return [expr {$y_level + 0.6}]
+}
+
+proc draw_lnta {x0 y0} {
+    global lnta_mos lnta_cap lnta
+    set nets {VSS VDD XN XP OUTN OUTP GP GN VCAS VPG SLN SLP IB NB0 NP0 NXR NT DD ND2 VMID VCMS SD}
+    set x [expr {$x0 - 2.0}]
+    foreach n $nets {
+        set w [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
+        set x [expr {$x - $w / 2.0}]
+        set trunk($n) $x
+        set trunk_w($n) $w
+        set x [expr {$x - $w / 2.0 - 0.6}]
+        set level_used($n) {}
+    }
+    set x_caps [expr {$x - 2.0}]
+
+    # input pair, interdigitated between dummies
+    set y $y0
+    set units [list [list DL1 nmos 12 0.13 2 VSS VSS VSS]]
+    for {set i 0} {$i < 23} {incr i} {
+        lappend units [list M1P_$i nmos 12 0.13 2 XN GP VSS] [list M1N_$i nmos 12 0.13 2 XP GN VSS]
+    }
+    lappend units [list DR1 nmos 12 0.13 2 VSS VSS VSS]
+    set y [mos_row $units $y $x0]
+
+    # cascodes, three rows
+    for {set r 0} {$r < 3} {incr r} {
+        set units [list [list DL2_$r nmos 8 0.13 2 VSS VSS VSS]]
+        for {set i 0} {$i < 24} {incr i} {
+            set a [expr {($r + $i) % 2 ? "N" : "P"}]
+            set b [expr {$a eq "P" ? "N" : "P"}]
+            foreach side [list $a $b] {
+                if {$side eq "P"} {
+                    lappend units [list M2P_${r}_$i nmos 8 0.13 2 OUTN VCAS XN]
+                } else {
+                    lappend units [list M2N_${r}_$i nmos 8 0.13 2 OUTP VCAS XP]
+                }
+            }
+        }
+        lappend units [list DR2_$r nmos 8 0.13 2 VSS VSS VSS]
+        set y [mos_row $units $y $x0]
+    }
+
+    # common-mode pair and bias
+    set units {}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend units [list MN1_$i nmos 10 0.5 2 DD VMID NT] [list MN2_$i nmos 10 0.5 2 ND2 VCMS NT]
+    }
+    set y [mos_row $units $y $x0]
+    set y [mos_row [lnta_row_units {MB0 MB1 MB2 MCR MB3 MLS}] [expr {$y + 0.5}] $x0]
+
+    # loads, two rows
+    set y [expr {$y + 1.5}]
+    for {set r 0} {$r < 2} {incr r} {
+        set units [list [list DL3_$r pmos 8 0.3 2 VDD VDD VDD]]
+        for {set i 0} {$i < 45} {incr i} {
+            if {($i + $r) % 2 == 0} {
+                lappend units [list M3P_${r}_$i pmos 8 0.3 2 OUTN VPG SLN]
+            } else {
+                lappend units [list M3N_${r}_$i pmos 8 0.3 2 OUTP VPG SLP]
+            }
+        }
+        lappend units [list DR3_$r pmos 8 0.3 2 VDD VDD VDD]
+        set y [expr {[mos_row $units $y $x0] + 1.0}]
+    }
+    set y [mos_row [lnta_row_units {MP0 MP1}] $y $x0]
+    set y [mos_row [lnta_row_units {MPD MPD2}] [expr {$y + 1.0}] $x0]
+
+    # resistors
+    set y [res_row {RX RBP RBN RLN RLP RSP RSN RD RLS} [expr {$y + 1.0}] $x0]
+
+    # capacitors left of the trunks: bottom plates by Metal5, VDD's top plate by TopMetal1
+    global lnta_cap
+    set yc $y0
+    foreach {name spec} $lnta_cap {
+        lassign $spec side top bottom
+        set half [expr {$side / 2.0 + 0.6}]
+        set xc [expr {$x_caps - $half}]
+        set yc [expr {$yc + $half}]
+        place [cmim $side] $name $xc $yc
+        set yt [expr {$yc - $half + 1.5}]
+        rect metal5 $xc [expr {$yt - 1.0}] [expr {$trunk($bottom) + 0.5}] [expr {$yt + 1.0}]
+        stack $trunk($bottom) $yt 4 5
+        lappend level_used($bottom) $yt
+        set h [expr {min($half - 1.0, 10.0)}]
+        rect metal6 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+        if {$top eq "VDD"} {
+            set yv [expr {$yc + $half - 2.0}]
+            rect metal6 $xc [expr {$yv - 1.0}] [expr {$trunk(VDD) + 1.0}] [expr {$yv + 1.0}]
+            rect metal5 [expr {$trunk(VDD) - 0.8}] [expr {$yv - 0.8}] [expr {$trunk(VDD) + 0.8}] [expr {$yv + 0.8}]
+            rect via5 [expr {$trunk(VDD) - 0.45}] [expr {$yv - 0.45}] [expr {$trunk(VDD) + 0.45}] [expr {$yv + 0.45}]
+            stack $trunk(VDD) $yv 4 5
+            lappend level_used(VDD) $yv
+        } else {
+            pin $top metal6 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+        }
+        set yc [expr {$yc + $half + 2.0}]
+    }
+
+    # trunks
+    foreach n $nets {
+        set ys [lsort -real $level_used($n)]
+        if {[llength $ys] == 0} continue
+        vwire metal4 $trunk($n) [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] $trunk_w($n)
+        set lnta(trunk,$n) $trunk($n)
+        set lnta(span,$n) [list [lindex $ys 0] [lindex $ys end]]
+    }
+    foreach n {VDD VSS OUTP OUTN XP XN IB VMID} {
+        lassign $lnta(span,$n) ya yb
+        pin $n metal4 [expr {$trunk($n) - $trunk_w($n) / 2.0}] $ya [expr {$trunk($n) + $trunk_w($n) / 2.0}] [expr {$ya + 1.0}]
+    }
+    set lnta(x_caps) $x_caps
+    set lnta(y_top) $y
+}
+
 # top cell
 
 load $top
 switch $top {
     capbank { draw_bank 0 0 }
+    lnta { draw_lnta 0 0 }
 }
 select top cell
 gds write $out/$top.gds
