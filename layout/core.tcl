@@ -19,7 +19,7 @@ set clamp_inv {{0.5 1} {2 4}}
 # unit pitch and column order; X1 and X2 hold bits 0 to 2
 set pitch_x 11.0
 set pitch_y 8.6
-set spine_half 12.0
+set spine_half 15.0
 set columns {5 4 5 3 5 4 5 X1 X2 5 4 5 3 5 4 5}
 
 # helpers
@@ -51,8 +51,13 @@ proc place {cell name x y} {
     select clear
 }
 
+# ports of a block that the core renames or keeps inside
+array set pin_name {}
 proc pin {name layer x1 y1 x2 y2} {
+    global pin_name
     rect $layer $x1 $y1 $x2 $y2
+    if {[info exists pin_name($name)]} { set name $pin_name($name) }
+    if {$name eq ""} return
     box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     label $name c $layer
     port make
@@ -333,10 +338,11 @@ proc draw_bank {x0 y0} {
     # plate bars and the dummy ring on TopMetal1
     set bar_l [expr {$xc(0) - 3.0}]
     set bar_r [expr {$xc([expr {$ncol - 1}]) + 3.0}]
-    rect metal6 $bar_l [expr {$y0 + 5.5}] $bar_r [expr {$y0 + 11.5}]
-    rect metal6 $bar_l [expr {$y0 - 11.5}] $bar_r [expr {$y0 - 5.5}]
-    foreach c [list -1 $ncol] {
-        rect metal6 [expr {$xc($c) - 3.0}] $yu(-1,8) [expr {$xc($c) + 3.0}] $yu(1,8)
+    rect metal6 $bar_l [expr {$y0 + 5.5}] $bar_r [expr {$y0 + 13.5}]
+    rect metal6 $bar_l [expr {$y0 - 13.5}] $bar_r [expr {$y0 - 5.5}]
+    rect metal6 [expr {$xc(-1) - 3.0}] $yu(-1,8) [expr {$xc(-1) + 3.0}] $yu(1,8)
+    foreach s {1 -1} {
+        rect metal6 [expr {$xc($ncol) - 3.0}] $yu($s,0) [expr {$xc($ncol) + 3.0}] $yu($s,8)
     }
     foreach s {1 -1} {
         rect metal6 [expr {$xc(-1) - 3.0}] [expr {$yu($s,8) - 3.0}] [expr {$xc($ncol) + 3.0}] [expr {$yu($s,8) + 3.0}]
@@ -454,10 +460,16 @@ proc draw_bank {x0 y0} {
         }
     }
 
-    pin A metal6 $bar_l [expr {$y0 + 5.5}] [expr {$bar_l + 6.0}] [expr {$y0 + 11.5}]
-    pin B metal6 $bar_l [expr {$y0 - 11.5}] [expr {$bar_l + 6.0}] [expr {$y0 - 5.5}]
+    pin A metal6 $bar_l [expr {$y0 + 5.5}] [expr {$bar_l + 6.0}] [expr {$y0 + 13.5}]
+    pin B metal6 $bar_l [expr {$y0 - 13.5}] [expr {$bar_l + 6.0}] [expr {$y0 - 5.5}]
 
     set bank(x_first) $x_first
+    set bank(y0) $y0
+    set bank(x_right) [expr {$x_last + 8.0}]
+    set bank(level,VSS) $level(VSS)
+    set bank(level,VDD) $level(VDD)
+    set bank(span,VSS) [lsort -real $span(VSS)]
+    set bank(span,VDD) [lsort -real $span(VDD)]
     set bank(x_last) $x_last
     set bank(bar_l) $bar_l
     set bank(bar_r) $bar_r
@@ -534,7 +546,7 @@ proc row_nets {units} {
 
 # a row of transistors in units of nf fingers; returns the y above its levels
 proc mos_row {units y x0} {
-    upvar trunk trunk level_used level_used
+    upvar trunk trunk level_used level_used x_right x_right
     set kind [lindex $units 0 1]
     set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
     set nets [row_nets $units]
@@ -570,6 +582,7 @@ proc mos_row {units y x0} {
         set x [expr {$x + $nf * $p / 2.0 + 0.5}]
     }
     set x_end [expr {$x + 0.6}]
+    set x_right [expr {max($x_right, $x_end)}]
 
     # body tie under the row
     set yt [expr {$y - 0.1}]
@@ -629,7 +642,7 @@ proc level_line {n y xs} {
 # resistors standing side by side under a band of levels
 proc res_row {names y x0} {
     global lnta_res
-    upvar trunk trunk level_used level_used
+    upvar trunk trunk level_used level_used x_right x_right
     array set res $lnta_res
     set nets {}
     set hmax 0
@@ -661,25 +674,28 @@ proc res_row {names y x0} {
         lappend span($bottom) $xj
         set x [expr {$xj + 0.8}]
     }
+    set x_right [expr {max($x_right, $x)}]
     foreach n $nets { level_line $n $level($n) $span($n) }
     return [expr {$y_level + 0.6}]
 }
 
 proc draw_lnta {x0 y0} {
     global lnta_mos lnta_cap lnta
-    set nets {VSS VDD XN XP OUTN OUTP GP GN VCAS VPG SLN SLP IB NB0 NP0 NXR NT DD ND2 VMID VCMS SD}
+    set nets {VSS VDD OUTN OUTP GP GN VCAS VPG SLN SLP IB NB0 NP0 NXR NT DD ND2 VMID VCMS SD XN XP}
     set x [expr {$x0 - 2.0}]
     foreach n $nets {
         set w [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
+        if {$n eq "XN" || $n eq "XP"} { set w 4.0 }
         set x [expr {$x - $w / 2.0}]
         set trunk($n) $x
         set trunk_w($n) $w
         set x [expr {$x - $w / 2.0 - 0.6}]
         set level_used($n) {}
     }
-    set x_caps [expr {$x - 2.0}]
+    set x_left [expr {$x + 0.6}]
 
     # input pair, interdigitated between dummies
+    set x_right $x0
     set y $y0
     set units [list [list DL1 nmos 12 0.13 2 VSS VSS VSS]]
     for {set i 0} {$i < 23} {incr i} {
@@ -734,24 +750,24 @@ proc draw_lnta {x0 y0} {
     # resistors
     set y [res_row {RX RBP RBN RLN RLP RSP RSN RD RLS} [expr {$y + 1.0}] $x0]
 
-    # capacitors left of the trunks: bottom plates by Metal5, VDD's top plate by TopMetal1
+    # capacitors right of the rows: bottom plates by Metal5, VDD's top plate by TopMetal1
     global lnta_cap
     set yc $y0
     foreach {name spec} $lnta_cap {
         lassign $spec side top bottom
         set half [expr {$side / 2.0 + 0.6}]
-        set xc [expr {$x_caps - $half}]
+        set xc [expr {$x_right + 4.0 + $half}]
         set yc [expr {$yc + $half}]
         place [cmim $side] $name $xc $yc
         set yt [expr {$yc - $half + 1.5}]
-        rect metal5 $xc [expr {$yt - 1.0}] [expr {$trunk($bottom) + 0.5}] [expr {$yt + 1.0}]
+        rect metal5 $xc [expr {$yt - 1.0}] [expr {$trunk($bottom) - 0.5}] [expr {$yt + 1.0}]
         stack $trunk($bottom) $yt 4 5
         lappend level_used($bottom) $yt
         set h [expr {min($half - 1.0, 10.0)}]
         rect metal6 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
         if {$top eq "VDD"} {
             set yv [expr {$yc + $half - 2.0}]
-            rect metal6 $xc [expr {$yv - 1.0}] [expr {$trunk(VDD) + 1.0}] [expr {$yv + 1.0}]
+            rect metal6 $xc [expr {$yv - 1.0}] [expr {$trunk(VDD) - 1.0}] [expr {$yv + 1.0}]
             rect metal5 [expr {$trunk(VDD) - 0.8}] [expr {$yv - 0.8}] [expr {$trunk(VDD) + 0.8}] [expr {$yv + 0.8}]
             rect via5 [expr {$trunk(VDD) - 0.45}] [expr {$yv - 0.45}] [expr {$trunk(VDD) + 0.45}] [expr {$yv + 0.45}]
             stack $trunk(VDD) $yv 4 5
@@ -774,8 +790,99 @@ proc draw_lnta {x0 y0} {
         lassign $lnta(span,$n) ya yb
         pin $n metal4 [expr {$trunk($n) - $trunk_w($n) / 2.0}] $ya [expr {$trunk($n) + $trunk_w($n) / 2.0}] [expr {$ya + 1.0}]
     }
-    set lnta(x_caps) $x_caps
+    set lnta(x_left) $x_left
     set lnta(y_top) $y
+}
+
+# core: the bank left of the LNTA, its spine level with XN and XP
+
+# sheet resistance in ohm a square, from the kit's parasitic stack (sg13g2_typ.itf, RPSQ)
+set sheet(metal6) 0.018
+set sheet(metal7) 0.011
+# resistance of one cut in ohm, from Magic's extraction rules for the kit (ihp-sg13g2-extract.tech)
+set cut_ohm(via4) 9.0
+set cut_ohm(via5) 2.2
+set cut_ohm(via6) 1.1
+
+# a route segment whose squares are counted: length along the current
+proc segment {route layer x1 y1 x2 y2 along} {
+    global sheet squares
+    rect $layer $x1 $y1 $x2 $y2
+    set dx [expr {abs($x2 - $x1)}]
+    set dy [expr {abs($y2 - $y1)}]
+    set n [expr {$along eq "x" ? $dx / $dy : $dy / $dx}]
+    set squares($route) [expr {[info exists squares($route)] ? $squares($route) : 0}]
+    set squares($route) [expr {$squares($route) + $n * $sheet($layer)}]
+}
+
+# a via array over a rectangle; counts its cuts as Magic's GDS output places them
+proc via_array {route via x1 y1 x2 y2} {
+    global cut_ohm vias
+    rect $via $x1 $y1 $x2 $y2
+    array set cut {via4 {0.19 0.22 0.005} via5 {0.42 0.42 0.1} via6 {0.9 1.06 0.5}}
+    lassign $cut($via) size space border
+    set nx [expr {int((abs($x2 - $x1) - 2 * $border + $space) / ($size + $space))}]
+    set ny [expr {int((abs($y2 - $y1) - 2 * $border + $space) / ($size + $space))}]
+    set r [expr {$cut_ohm($via) / ($nx * $ny)}]
+    set vias($route) [expr {([info exists vias($route)] ? $vias($route) : 0) + $r}]
+}
+
+# TopMetal1 down to a Metal4 trunk through Metal5
+proc to_trunk {route x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 $y2
+    via_array $route via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    via_array $route via5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc draw_core {} {
+    global lnta bank pin_name squares vias
+    array set pin_name {XP "" XN "" A "" B ""}
+    draw_lnta 0 0
+    set x_xp $lnta(trunk,XP)
+    set x_xn $lnta(trunk,XN)
+    set yb 30.0
+    set x_bank [expr {$x_xp - 20.0 - 104.96}]
+    draw_bank $x_bank $yb
+    set bar_r $bank(bar_r)
+    set x_ring [expr {$bank(x_right) - 8.0 + 2.0 + 1.64 + 0.4}]
+
+    # XN to the near plate
+    segment xn metal6 [expr {$bar_r - 6.0}] [expr {$yb - 13.5}] $x_ring [expr {$yb - 5.5}] x
+    segment xn metal6 $x_ring [expr {$yb - 21.5}] $x_xn [expr {$yb - 5.5}] x
+    rect metal6 $x_xn [expr {$yb - 21.5}] [expr {$x_xn + 2.5}] [expr {$yb - 5.5}]
+    to_trunk xn [expr {$x_xn - 2.0}] [expr {$yb - 21.0}] [expr {$x_xn + 2.0}] [expr {$yb - 6.0}]
+
+    # far plate to BWN, XP to BWP: TopMetal2 pads side by side
+    set x_bwn [expr {$x_xp - 3.0 - 2.5}]
+    segment bwn metal6 [expr {$bar_r - 6.0}] [expr {$yb + 5.5}] $x_ring [expr {$yb + 13.5}] x
+    rect metal6 $x_ring [expr {$yb + 5.5}] $x_bwn [expr {$yb + 21.5}]
+    via_array bwn via6 $x_ring [expr {$yb + 5.5}] $x_bwn [expr {$yb + 21.5}]
+    pin BWN metal7 $x_ring [expr {$yb + 5.5}] $x_bwn [expr {$yb + 21.5}]
+
+    rect metal6 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
+    to_trunk bwp [expr {$x_xp - 2.0}] [expr {$yb + 24.5}] [expr {$x_xp + 2.0}] [expr {$yb + 39.5}]
+    via_array bwp via6 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
+    pin BWP metal7 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
+    set squares(bwp) 0.0
+
+    # supplies of the bank to the LNTA's trunks
+    foreach n {VSS VDD} {
+        set y $bank(level,$n)
+        hwire metal3 [lindex $bank(span,$n) end] [expr {$lnta(trunk,$n) + 0.3}] $y 0.4
+        vwire metal4 $lnta(trunk,$n) [expr {$y - 0.3}] [lindex $lnta(span,$n) 0] [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
+        stack $lnta(trunk,$n) $y 3 4
+    }
+
+    set total 0
+    set via_total 0
+    foreach route {xn bwn bwp} {
+        puts [format "branch_route_%s_ohm = %.4f" $route $squares($route)]
+        set total [expr {$total + $squares($route)}]
+        set via_total [expr {$via_total + $vias($route)}]
+    }
+    puts [format "branch_route_ohm = %.4f" $total]
+    puts [format "branch_via_ohm = %.4f" $via_total]
 }
 
 # top cell
@@ -784,6 +891,7 @@ load $top
 switch $top {
     capbank { draw_bank 0 0 }
     lnta { draw_lnta 0 0 }
+    core { draw_core }
 }
 select top cell
 gds write $out/$top.gds
