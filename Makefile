@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TOP ?= core
 
-.PHONY: all netlist cosim typ corners test signoff layout lvs-netlist pex model mc cal datasheet clean
+.PHONY: all netlist cosim typ corners test signoff layout lvs-netlist pex layout-png model mc cal datasheet clean
 
 all: netlist cosim
 
@@ -60,8 +60,11 @@ build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p build/lvs
 	grep -v ' cparasitic ' $< > $@
 
-pex:
-	@echo "make $@: the core is not drawn yet (listed in signoff/pending)"; exit 1
+pex: build/layout/core.gds $(CELLS:%=build/lvs/%.spice) netlist
+	signoff extract signoff/core.toml core
+
+layout-png: build/layout/core.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/core.gds doc/core_layout.png 600
 
 model mc cal datasheet:
 	@echo "make $@: the model is not built yet (listed in signoff/pending)"; exit 1
