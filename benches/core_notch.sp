@@ -53,9 +53,10 @@ clqn oqn 0 1p
 ven en 0 {vdd}
 vdrst det_rst 0 0
 vdint det_int 0 0
-vdhold det_hold 0 0
+vdsel det_sel 0 0
 vdpreset det_preset 0 0
-xdet vdd 0 lp ln en det_rst det_int det_hold det_preset vrng vint vhold ibdet detector
+vdaz det_az 0 0
+xdet vdd 0 lp ln en det_rst det_int det_sel det_preset det_az vrng va vb ibdet detector
 
 * wire loads outside the core, as in the top level
 xw_outp lp 0 cparasitic c=25f
