@@ -81,13 +81,6 @@ def transient(corner, start_code):
     return spice.read_columns(corner.folder / "run.txt", COLUMNS)
 
 
-def first_rise(time, wave, level, name):
-    above = np.flatnonzero(wave > level)
-    if len(above) == 0:
-        raise measure.MeasurementError(f"{name} never rises")
-    return time[above[0]]
-
-
 def main():
     corner = Corner()
     fundamental, third = sweep(corner, INDUCTANCE)
@@ -98,14 +91,14 @@ def main():
 
     time, column = transient(corner, start_code)
     half = corner.vdd / 2
-    enabled = first_rise(time, column["cal_en"], half, "CAL_EN")
-    running = first_rise(time, column["run"], half, "run")
+    enabled = measure.first_rise(time, column["cal_en"], half)
+    running = measure.first_rise(time, column["run"], half)
 
     # The testbench's sequencer ends a search that has not raised DONE after 620 ns, so a
     # search that never finishes is reported by cal_done and cal_time_ns, and the code it left
     # is still measured.
     done = column["done"][time < running].max() > half
-    finished = first_rise(time, column["done"], half, "DONE") if done else running
+    finished = measure.first_rise(time, column["done"], half) if done else running
     start = running + SETTLE
     code = measure.code_from_bits([column[f"d{bit}"][-1] for bit in range(6)], corner.vdd)
 

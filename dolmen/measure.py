@@ -71,6 +71,19 @@ def code_from_bits(bits, vdd):
     return code
 
 
+def first_rise(time, wave, level):
+    """Time of the first sample above level; a wave that never rises is an error."""
+    time = np.asarray(time, float)
+    wave = np.asarray(wave, float)
+    _finite(time, wave)
+    if len(time) != len(wave):
+        raise MeasurementError("time and wave differ in length")
+    above = np.flatnonzero(wave > level)
+    if len(above) == 0:
+        raise MeasurementError(f"the wave never rises above {level:g}")
+    return float(time[above[0]])
+
+
 def least(values):
     """Index of the least value; a tie takes the lower index."""
     values = np.asarray(values, float)

@@ -138,3 +138,20 @@ def test_read_columns_rejects_garbled_data(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SimulationError):
         read_columns(path, ["a", "b"])
+
+
+def test_first_rise_finds_the_first_crossing_only():
+    time = np.arange(10) * 1e-9
+    wave = np.array([0, 0, 0.2, 0.9, 1.0, 0.1, 0.0, 1.0, 1.0, 1.0])
+    assert measure.first_rise(time, wave, 0.5) == pytest.approx(3e-9)
+    assert measure.first_rise(time, wave, 0.15) == pytest.approx(2e-9)
+
+
+def test_first_rise_of_a_wave_that_stays_low_fails():
+    time = np.arange(10) * 1e-9
+    with pytest.raises(MeasurementError):
+        measure.first_rise(time, np.zeros(10), 0.5)
+    with pytest.raises(MeasurementError):
+        measure.first_rise(time, np.zeros(9), 0.5)
+    with pytest.raises(MeasurementError):
+        measure.first_rise(time, np.full(10, np.nan), 0.5)
