@@ -128,6 +128,12 @@ def pins():
     return list(CONTROLS) + [f"c{bit}" for bit in range(6)]
 
 
+def transient_preamble(corner, title):
+    # gear damps the bond wire's resonance at this step and moves the notch by about two codes against .ac,
+    # while trapezoidal integration follows .ac within a few percent
+    return preamble(corner, title).replace("method=gear", "method=trap")
+
+
 def transient_deck(corner, guess, schedules, saved, name):
     """One transient: ranging with the schedule of window 1, then the evaluations of the window that ranging picks."""
     first = schedules[min(schedules)]
@@ -141,7 +147,7 @@ def transient_deck(corner, guess, schedules, saved, name):
     if len(schedules) == 1:
         lines += [f"tran {STEP} {stop:.6g} 0 {MAX_STEP}", "let window = %d" % next(iter(schedules)),
                   'echo "n_window = $&window"', "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {saved}"]
-        return preamble(corner, f"* {name}: detector and latch in place") + guess + body \
+        return transient_preamble(corner, f"* {name}: detector and latch in place") + guess + body \
             + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     lines += [f"stop when time = {first.ranging_end * CYCLE:.6g}", f"tran {STEP} {stop:.6g} 0 {MAX_STEP}"]
     # the window: the last ranging count that still reads below VRNG, at least one
@@ -159,7 +165,7 @@ def transient_deck(corner, guess, schedules, saved, name):
                   for pin in pins()]
         lines.append("end")
     lines += ["resume", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {saved}"]
-    return preamble(corner, f"* {name}: detector and latch in place, calibration sequence") + guess + body \
+    return transient_preamble(corner, f"* {name}: detector and latch in place, calibration sequence") + guess + body \
         + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 

@@ -1,79 +1,85 @@
-# Calibration detector and latch
+# Calibration detector
 
-The detector turns the differential 3 f_LO swing at the LNTA output into a voltage on C_INT that grows with its square, and holds the best reading so far on C_HOLD. The StrongARM latch compares the two for cal_search.
+The detector squares the differential 3 f_LO voltage at the LNTA output and integrates the result on one of two equal MIM capacitors, C_A and C_B. The StrongARM latch compares the two capacitor nodes VA and VB directly, with no buffer and no copy. cal_search selects the capacitor with DET_SEL, so the held code's capacitor is left alone while the trial integrates on the other. The reading rises from VSS with detected power.
 
-## Detector
+## Signal path
 
-### Preamplifier
+The preamplifier has two tailed NMOS stages with rppd loads, each with cascodes that keep the Miller load off its inputs. The first stage is AC-coupled to the LNTA output through 384 fF and biased from VBA through 5 kohm. VBA is the gate of a replica of the input devices standing on 2.3 kohm, so each tail sees about 0.23 V. The tails reject the 3 f_LO common mode that the bank's parasitics make. The second stage is AC-coupled to the first in the same way, and it drives the squarer through 200 fF.
 
-INP and INN are coupled through 150 fF MIM capacitors onto two 20 um / 0.13 um NMOS common-source devices with 1.2 kohm rppd loads. Their gates are biased through 5 kohm from a 2 um diode, which a PMOS mirror of the buffer's tail bias feeds with about 50 uA, so each device carries about 0.58 mA at tt. The pair has no tail, because the signal is differential and the outputs are AC-coupled again. From INP to the squarer gate the swing grows about 1.7 times at 3 GHz at tt, against 0.67 times through the coupling capacitor alone in the previous cut, so the squared signal is about 6.5 times larger. Each input loads the LNTA with about 40 fF. These are small-signal figures from an .ac run of the preamplifier with the squarer as its load.
+The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing. The replica quad has four identical units on GR. Both quads drain through NMOS cascodes with the same gate bias, so their drain voltages match. The squarer current is mirrored by a PMOS mirror, cascoded by MPC, into the fold node XF. XF also receives 20 uA from MPP and loses the replica current and the current of the auto-zero cell MK, which has its own cascode. The difference leaves XF through one of three PMOS steering cascodes, into C_A, into C_B or into the dump. Every device that carries standing current at XF is cascoded, because the steering device carries only a few microamperes and its source impedance is tens of kilohm (see the failure note on the fold's conductance).
 
-### Squarer and integrator
+## Auto-zero
 
-The preamplifier outputs are coupled through 120 fF onto the gates of two squarer devices (40 um / 0.13 um) whose drains are joined, so their summed current rises with the square of the differential swing and the fundamental cancels at the drain. A replica pair of the same size carries the same standing current with no differential signal. Its gates (GR) are biased from the IB diode and coupled through 120 fF from each preamplifier output, so they follow the common mode of the two outputs. The bank's parasitics make a 3 f_LO common mode at the LNTA output about as large as the differential residue near the optimum, and the preamplifier has no tail, so a replica held at a DC bias would leave the squarer responding to that common mode as well. Both pairs are biased near threshold, where the curvature per unit current is largest (about 76 uA a device at tt).
+The squarer and replica gates are AC-coupled, so their DC level is sampled. While DET_AZ and DET_PRESET are both high, switches tie GP, GN and GR to VBS, the gate of a diode that is one squarer unit fed with 20 uA. At the same time the first stage's commutating cascodes send half of each input device's current to each output, so the tone leaves no differential signal while the output common mode stays where it will be during the search. The auto-zero cell MK sinks whatever the fold delivers beyond the 1.3 uA that MD0 takes from the dump, because its gate is tied to the dump node through a transmission gate. cal_search drops DET_PRESET one cycle before DET_AZ, so the gates float first and the cell stores the current that the floating gates give. The cell's gate is released about 3 ns after DET_AZ falls (an RC delay), and the commutating cascodes follow it. The 1.3 uA left on the steering device keeps it conducting. It integrates equally in every window, so it adds the same offset to both capacitors.
 
-The squarer current passes an NMOS cascode into a cascoded PMOS mirror. The mirror returns nine tenths of it into the replica drain and one tenth into a steered output, so the replica cascode carries the other tenth plus the difference current. Note that the whole change of the squarer current reaches C_INT, whatever the split, since the replica current is fixed. The split only sets the standing current that is steered (15 uA a side). The signal cascode is ten 2 um fingers and each replica cascode is one 2 um finger, so their thresholds track and the two drains match. Both steered currents are switched, by the gates of small cascodes, between C_INT (while DET_INT is high) and a dump held at mid-supply by its own divider.
+The cell stores the squarer's and replica's mismatch once per search on its 0.3 pF gate capacitor. What it leaves, the gate switches' charge and the sampled kT/C, is the same for both capacitors during the search.
 
-DET_RST resets C_INT to VRST = 0.4 VDD from its own divider through an 8 um / 0.35 um NMOS, which settles within the cycle at slow and cold. C_INT is the integrating node itself (cascode drains, reset switch and buffer inputs).
+## Integration and controls
 
-### Buffer, copy and preset
-
-A complementary-input unity-gain amplifier buffers C_INT onto VINT. Its input devices are small (2 um and 4 um at 0.25 um) to keep C_INT small and to couple little of the latch's kick back into it. VINT carries a 220 fF MIM capacitor equal to C_HOLD, so the latch kicks both of its inputs alike. Because the same amplifier serves the comparison and the copy, its offset and gain error are common to both and cancel.
-
-DET_HOLD copies VINT onto C_HOLD (220 fF) through a transmission gate (NMOS 8 um / 0.35 um, PMOS 16 um / 0.35 um), since the NMOS alone cannot pass levels above about 0.6 V at slow and cold. Each half has a half-size dummy on the C_HOLD side. A chain of three inverters orders the turn-off: the PMOS switch opens first, then the NMOS switch opens as the PMOS dummy closes, and the NMOS dummy closes last. Every dummy thus acts on an isolated C_HOLD. DET_PRESET loads C_HOLD from VRNG through a transmission gate. EN low turns off the IB diode, which removes the bias of the preamplifier, the squarer, the mirror and the buffer, and opens all dividers.
+DET_RST clears the selected capacitor to VSS. DET_INT steers the fold current into the selected capacitor and otherwise into the dump, which a diode clamps while DET_AZ is low. DET_PRESET loads the capacitor that is not selected with VRNG through a transmission gate. Small CMOS gates inside the detector decode DET_SEL with each control, so each switch sees only its own capacitor's command.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | |
-| INP, INN | in | LNTA outputs, about 40 fF each at 3 GHz (tt) |
-| EN | in | high to operate |
-| DET_RST, DET_INT, DET_HOLD, DET_PRESET | in | controls from cal_search, high active |
-| VRNG | in | ranging level for C_HOLD, the bias ladder's tap at 19/30 of VDD |
-| VINT | out | buffered integrator voltage |
-| VHOLD | out | held voltage |
-| IB | in | 20 uA sourced by the bias cell into an NMOS diode |
+| INP, INN | in | LNTA outputs, AC-coupled |
+| EN | in | high to operate. Low takes IB and turns every mirror off |
+| DET_RST | in | clears the selected capacitor to VSS |
+| DET_INT | in | integrates on the selected capacitor, otherwise the current goes to the dump |
+| DET_SEL | in | 0 selects C_A, 1 selects C_B |
+| DET_PRESET | in | loads the capacitor that is not selected with VRNG. With DET_AZ it samples the squarer gates' bias |
+| DET_AZ | in | auto-zero, once per search |
+| VRNG | in | ranging level, the bias ladder's tap at 13/30 of VDD |
+| VA, VB | out | C_A and C_B, to the latch's INP and INN (CMP is 1 when V_A < V_B) |
+| IB | in | 20 uA sourced by the bias cell |
 
-### Levels
+## Sequence
 
-The integrator is linear from VRST to about 0.77 V at 1.08 V, where the steered PMOS cascode runs out of headroom. VRNG sits at 0.633 VDD, 0.233 VDD above VRST (252 mV at 1.08 V). Ranging stops at the first count that passes VRNG, so a continuous integration of START over the chosen window ends at most about 1.25 times the window above VRST, which is 0.75 V at 1.08 V. The ladder tap was moved from 18 to 19 of 30 for this.
+After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A one cycle at a time, with a strobe in the second half of the following cycle, and the window N is the last count that still reads below VRNG. Each evaluation is then one cycle with DET_RST high on the trial's capacitor, N cycles with DET_INT high and one cycle with the strobe.
 
-## Latch
+## Levels
 
-The StrongARM has NMOS inputs (8 um / 0.5 um) and precharge on both output and inner nodes. QA and QB each drive one inverter with a strong pull-down, and the two inverters drive a NOR set-reset latch. QA and QB thus carry the same load whatever the stored result, so the latch has no memory of its previous decision. CMP is 1 when INP (VINT) is below INN (VHOLD) at the rising edge of STROBE and holds until the next rising edge. cal_search raises STROBE only in the second half of the strobe cycle, so VINT has settled and the kickback has decayed before the copy cycle.
-
-The testbench also runs the latch alone, with each input sampled onto 220 fF as VINT and VHOLD are, at a common mode of 0.4 VDD + 0.1 V near the low end of the integrator's range. The input difference is stepped from -1.5 mV to +1.5 mV in 0.1 mV steps, one strobe a step, and latch_error_mv is the difference at which CMP first falls to 0, taken halfway between the two steps. latch_sweep_glitches counts readings of 1 after that point.
+The reset level is VSS. The steering cascodes stay in saturation while the capacitor is below XF by about 0.1 V, about 0.6 V at 1.08 V. VRNG sits at 13/30 of VDD (0.47 V at 1.08 V), so the optimum's reading over twice the window, which the linearity check takes, stays within that range when START reads about 1.5 times the optimum.
 
 ## Results
 
-From the schematic, `signoff sim signoff/frontend.toml detlatch --corner CORNER`. The testbench drives the detector from a 3 GHz source through 200 ohm a side, at the swings of the whole circuit at tt with 1.5 nH (16.0 mV differential peak at the optimum, 19.4 mV at START). It presets C_HOLD, runs four ranging counts at START and takes the window that cal_search would pick (n_window). It then runs six evaluations with that window: START (held), the optimum (held), the optimum again, a code 5 % better in squared amplitude (held), the optimum again and no input. V_INT is the reading at the strobe above the reset level, and signal_opt_mv is the optimum's reading less the no-input reading. det_ma is the supply current of detector and latch together.
+From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CORNER`, one sample at each corner. The testbench instantiates the whole top level with the TIAs, the bond wire (1.5 nH) and the calibration tone (150 mV peak differential at 3 GHz), with the LO held low. It finds the swept optimum by an .ac sweep of all 64 codes in the same circuit, then runs one transient that starts from the operating point with DET_AZ high, so the warm-up is not simulated. The controls come from PWL sources through the kit's buffers on a 200 MHz grid. After ranging, the transient stops, the schedule for the window that ranging picked replaces the sources, and the transient resumes. The four decisions compare the optimum with the codes two above and two below, each code once held and once on trial. The carry runs start with the bank settled at 32 and at 16, read that code, then the code below it, then the code again.
 
-| Figure | Target | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| n_window | 1 to 4 | 4 | 4 | 4 | 4 |
-| vhold_minus_vint_mv | under 1 | 1.94 | 5.21 | 4.02 | 1.09 |
-| vint_start_mv | 350 to 700 | 173 | 22 | 81 | 279 |
-| vint_opt_mv | at least 120 | 162 | 17 | 67 | 257 |
-| signal_opt_mv | several tens | 23 | 11 | 27 | 46 |
-| step_mv (5 % step) | over 3 | 1.16 | 0.55 | 1.38 | 2.35 |
-| cmp_better | 1 | 1 | 1 | 1 | 1 |
-| cmp_worse | 0 | 0 | 1 | 1 | 0 |
-| det_ma | below about 2 | 2.05 | 1.67 | 1.54 | 2.46 |
-| latch_error_mv | near 0 | 0.05 | 0.05 | 0.05 | 0.05 |
+| Figure | Target | slow | tt |
+|---|---|---|---|
+| swept_optimum (start_code) | | 26 (30) | 29 (33) |
+| n_window | 1 to 8 | 8 | 2 |
+| preamp_gain | at least 2 | 3.60 | 5.61 |
+| reading_start_mv | below VRNG | 259.5 | 363.2 |
+| reading_opt_mv | at least 150 | 175.5 | 283.3 |
+| reading_p2_mv, reading_p1_mv | | 230.9, 189.6 | 372.5, 298.0 |
+| reading_m1_mv, reading_m2_mv | | 163.2, 164.5 | 258.9, 257.7 |
+| linearity_pct | within 2 | 3.80 | 5.84 |
+| noise_estimate_mv | | 15.96 | 9.93 |
+| comparison_noise_pct | at most 1.3 | 12.86 | 4.95 |
+| decision_errors | 0 | 2 | 2 |
+| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -53.4, -55.2 | -48.6, -85.6 |
+| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | -11.3, -10.2 | -21.8, -10.9 |
+| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.58 | 2.76 |
+| carry_32_pct, carry_16_pct | within 1 | 28.4, 245.6 | 28.6, 14.7 |
+| det_ma | | 1.66 | 2.21 |
+| integrator_pf (C_A with the latch and wiring) | | 0.61 | 0.56 |
 
-These figures are from the runs with the replica gates on GR. The extra 120 fF on each preamplifier output lowers the preamplifier's gain at 3 GHz, and the signal at the optimum fell by three to five times against the cut with the replica on the IB diode (79, 50, 100 and 125 mV). cmp_worse is wrong at slow and slow_cold, where the 5 % step is smaller than the copy pedestal, and both the pedestal and the preamplifier's gain are open items.
+The dv figures are V_A - V_B just before the strobe of the trial. The noise split at slow is 15.95 mV from the current into the capacitor and 0.39 mV from preamplifier noise mixed down by the tone (0.42 mV at tt). slow_cold and fast were not run, and neither were the 20 mismatch samples of the decisions at slow.
 
-The latch alone flips between 0 and +0.1 mV of input difference at every corner (latch_error_mv is the midpoint of that step), with no reading of 1 after the flip. With the latch fixed and before the replica moved to GR, both comparisons were right at every corner. The wrong cmp_worse readings of the previous cut came mainly from the set-reset latch, whose load on QA and QB depended on the stored result, so the StrongARM favoured its previous decision by more than 2 mV (see the failure note on the set-reset latch). Note that the testbench has no mismatch, so this is the systematic error only.
+## Noise estimate
 
-The copy pedestal is unchanged and misses its 1 mV limit at every corner. It moves from -2.4 mV at fast to 5.1 mV at slow, because the charges of the two switch halves change with level and corner in opposite directions. The kick of the strobe still reaches C_INT through the buffer's feedback input, but with the latch free of its memory it no longer decides the comparison at these steps. The no-input reading stays positive at every corner, and V_INT at START stays below the plan's 350 mV everywhere, because the window between VRST and VRNG is 252 mV at 1.08 V. The supply current exceeds 2 mA at tt and fast, mostly in the preamplifier.
+ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 2 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted.
 
-Three remedies for the pedestal and the kick were tried and dropped (see the failure notes). A 2 kohm resistor between the buffer and VINT kept the kick off C_INT, but VINT then rose 8 to 12 mV during the copy cycle, and the copy carried the rise onto C_HOLD. Raising both capacitors to 440 fF halved the kick, but the buffer then still crept 4 to 7 mV after the strobe. A compare sample of the buffer output on VINT, built as a copy of the copy switch and opened by an RC delay after DET_INT falls, matched the pedestal to within 1 mV at tt but failed at the other corners. The buffer does not settle from the step that the cascode steering leaves on C_INT within a delay that also suits slow, and the held copy drifts by about 1 mV an evaluation at 85 C. A buffer that settles within about 1 ns at every corner, or a cancelled steering step, is needed before matched sampling paths can remove the pedestal.
+Noise near 3 GHz at the squarer gates beats with the tone into the reading, and .noise at the operating point cannot show that. For a square law, the rms of that term over a window T is 2 sqrt(S_g / T) / a_g times the signal part of the reading, with S_g the differential noise density at the gates near 3 GHz (from a second .noise) and a_g the tone's differential amplitude at the gates (the .ac gain at the optimum times the sweep's LNTA output). The signal part of the optimum's reading is found from START's and the optimum's readings against their detected power in the sweep. The estimate is the root sum of squares of the two terms, and comparison_noise_pct is sqrt(2) times the estimate over the optimum's reading.
 
 ## Limits
 
-The replica error current is far above its budget. With the PDK's mismatch coefficient (3.9 mV um for NMOS threshold), each squarer device has sigma(V_T) of 1.7 mV, and with about 1.5 mS a device the four devices give roughly 5 uA rms of error current. The preamplifier raises the signal current at the optimum to about 0.3 uA at tt (78 mV over three cycles on C_INT), so the error is still about 15 times the signal. A fixed positive offset cannot cover 3 sigma, since 15 uA fills the integrator's range within a cycle.
+Every detector row except the preamplifier's gain and the reading is missed at slow and tt.
 
-An auto-zero fits inside the existing phases. During the DET_RST cycle of every evaluation, a switch shorts the two squarer gates (so the squarer sees no differential input) and a PMOS current cell on C_INT is diode-connected, so that it stores the net current of squarer and replica. When DET_RST falls the cell's gate switch opens first, and the cell then cancels the error current during the integration. This needs two switches, a sampling capacitor of about 100 fF on the cell's gate, and a check that the gates' coupling capacitors recover from the short within the reset cycle. Its own charge injection is the same in every evaluation and cancels. The preamplifier's own mismatch does not matter, because its outputs are AC-coupled.
+The noise estimate is about ten times its budget at slow. The .noise breakdown puts most of it in the preamplifier's tail bias, which moves the common mode of the second stage's outputs. The squarer gates float between auto-zeroes and follow that common mode, while the replica gates do not (see the failure note on common-mode noise). This is a flaw of the topology, not of its sizes.
 
-Thermal noise of the squarer devices, integrated over N = 2 cycles, is estimated from 4kT(2/3)g_m at about 10 mV rms on C_INT in the previous cut. With the signal 6.5 times larger it is now a fifth to a tenth of the signal at the optimum, still comparable with the 5 % step. This is a hand estimate, since ngspice transients carry no device noise.
+The readings two codes below the optimum are lower than the optimum's at both corners, so the two decisions on that side are wrong. The evaluations change the code every N + 2 cycles, and the bank's switch midpoints take about 0.2 us to settle. The carry runs show how far that moves a reading (28 % and 246 % at slow), so the decisions and the linearity check cannot be judged until the bank's midpoint clamp is in the top level. The transient also follows the .ac sweep only to within a few percent of the LNTA's output with trapezoidal integration at a 25 ps cap (see the failure note on gear damping).
 
-The latch offset was not simulated with mismatch. From the same coefficient its input pair alone gives about 2.8 mV rms, over the 3 mV (3 sigma) budget for offset and pedestal together. The sweep in the testbench measures the systematic part only.
+The detector's gain changes about four times between slow and tt (window 8 against 2), and more is expected at slow_cold and fast, where START may pass VRNG within one cycle.
+
+One run of detlatch takes about 13 minutes of one core at slow, against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.
