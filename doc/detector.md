@@ -78,8 +78,8 @@ Every detector row except the preamplifier's gain and the reading is missed at s
 
 The noise estimate is about ten times its budget at slow. The .noise breakdown puts most of it in the preamplifier's tail bias, which moves the common mode of the second stage's outputs. The squarer gates float between auto-zeroes and follow that common mode, while the replica gates do not (see the failure note on common-mode noise). This is a flaw of the topology, not of its sizes.
 
-The readings two codes below the optimum are lower than the optimum's at both corners, so the two decisions on that side are wrong. The evaluations change the code every N + 2 cycles, and the bank's switch midpoints take about 0.2 us to settle. The carry runs show how far that moves a reading (28 % and 246 % at slow), so the decisions and the linearity check cannot be judged until the bank's midpoint clamp is in the top level. The transient also follows the .ac sweep only to within a few percent of the LNTA's output with trapezoidal integration at a 25 ps cap (see the failure note on gear damping).
+The readings two codes below the optimum are lower than the optimum's at both corners, so the two decisions on that side are wrong. The evaluations change the code every N + 2 cycles, and the bank's switch midpoints take about 0.2 us to settle. The carry runs show how far that moves a reading (28 % and 246 % at slow), which is the likely cause, so the decisions and the linearity check cannot be judged until the bank's midpoint clamp is in the top level. The transient also follows the .ac sweep only to within a few percent of the LNTA's output with trapezoidal integration at a 25 ps cap (see the failure note on gear damping).
 
-The detector's gain changes about four times between slow and tt (window 8 against 2), and more is expected at slow_cold and fast, where START may pass VRNG within one cycle.
+START gains about 32 mV a cycle at slow and 180 mV a cycle at tt (window 8 against 2), and more is expected at slow_cold and fast, where START may pass VRNG within one cycle.
 
 One run of detlatch takes about 13 minutes of one core at slow, against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.
