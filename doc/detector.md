@@ -64,7 +64,7 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 | det_ma | | 1.66 | 2.21 |
 | integrator_pf (C_A with the latch and wiring) | | 0.61 | 0.56 |
 
-The dv figures are V_A - V_B just before the strobe of the trial. The noise split at slow is 15.95 mV from the current into the capacitor and 0.39 mV from preamplifier noise mixed down by the tone (0.42 mV at tt). slow_cold and fast were not run, and neither were the 20 mismatch samples of the decisions at slow.
+The dv figures are V_A - V_B just before the strobe of the trial. The noise split at slow is 15.95 mV from the current into the capacitor and 0.39 mV from preamplifier noise mixed down by the tone (0.42 mV at tt). slow_cold and fast were not run. Two of the 20 mismatch samples at slow were run (`signoff sim -j 1 --samples 2 signoff/frontend.toml detlatch --corner slow`). Both had the same two wrong decisions as the nominal run. The optimum read 1.9 mV and 125.4 mV, START 35.1 mV and 160.2 mV, and preamp_gain was 3.77 and 2.91, so the reading's offset after auto-zero, and the gain, vary far more than the nominal figures suggest. In the first sample the auto-zero cell has most likely run out of range, since the 20 uA source at the fold sets the most negative error it can take.
 
 ## Noise estimate
 
