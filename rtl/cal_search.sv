@@ -1,6 +1,6 @@
 module cal_search #(
-    parameter int WARMUP    = 16,
-    parameter int AZ_CYCLES = 4
+    parameter int WARMUP    = 1,
+    parameter int AZ_CYCLES = 20
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -40,7 +40,8 @@ module cal_search #(
   state_t     state, state_next;
   logic [1:0] arm;
   logic [4:0] warm;
-  logic [2:0] az_count;
+  logic [4:0] az_count;
+  logic       az_last;
   logic [3:0] count, count_next;
   logic [3:0] window, window_next;
   logic [5:0] trial, trial_next;
@@ -93,7 +94,7 @@ module cal_search #(
       end
 
       AUTOZERO:
-        if (az_count == 3'(AZ_CYCLES - 1)) state_next = PRESET;
+        if (az_count == 5'(AZ_CYCLES - 1)) state_next = PRESET;
 
       PRESET: begin
         state_next = RANGE_INT;
@@ -175,7 +176,7 @@ module cal_search #(
     if (!clear_n) begin
       state      <= IDLE;
       warm       <= 5'd0;
-      az_count   <= 3'd0;
+      az_count   <= 5'd0;
       count      <= 4'd0;
       window     <= 4'd1;
       trial      <= 6'd0;
@@ -193,9 +194,13 @@ module cal_search #(
       first_eval <= first_eval_next;
       first_step <= first_step_next;
       if (state == IDLE && armed) warm <= warm + 5'd1;
-      if (state == AUTOZERO) az_count <= az_count + 3'd1;
+      if (state == AUTOZERO) az_count <= az_count + 5'd1;
     end
   end
+
+  // The squarer's gates are held at their bias while DET_PRESET and DET_AZ are both high, so the
+  // preset drops one cycle before the auto-zero ends and the cell samples once with the gates free.
+  assign az_last = state == AUTOZERO ? az_count == 5'(AZ_CYCLES - 2) : AZ_CYCLES == 1;
 
   // registered controls
   always_ff @(posedge clk or negedge clear_n) begin
@@ -210,9 +215,9 @@ module cal_search #(
       use_code_q   <= 1'b0;
     end else begin
       det_az       <= state_next == AUTOZERO;
-      det_preset   <= state_next == PRESET;
+      det_preset   <= (state_next == AUTOZERO && !az_last) || state_next == PRESET;
       det_int      <= state_next == RANGE_INT || state_next == INTEGRATE;
-      rst_whole    <= state_next == AUTOZERO || state_next == PRESET;
+      rst_whole    <= state_next == PRESET;
       rst_apply    <= state_next == APPLY;
       strobe_early <= state_next == RANGE_STROBE || state_next == COMPARE;
       done         <= state_next == FINISHED;

@@ -22,8 +22,8 @@ cal_search steps the notch bank to the code of least detected third-harmonic out
 
 | Parameter | Default | Function |
 |---|---|---|
-| WARMUP | 16 | cycles after the synchroniser for the detector to settle |
-| AZ_CYCLES | 4 | cycles with det_az high |
+| WARMUP | 1 | cycles after the synchroniser before the auto-zero |
+| AZ_CYCLES | 20 | cycles with det_az high, which the detector needs from EN to settle and sample |
 
 ## Reading a comparison
 
@@ -31,12 +31,12 @@ The selected capacitor always holds the reading being made and the other one the
 
 ## Sequence
 
-CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles for the detector, which CAL_EN powers up. START is applied to the bank and becomes the best code when the search begins, at the end of the warm-up. A CAL_EN pulse shorter than that leaves the previous best code in the bank.
+CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles before the auto-zero, during which the detector, which CAL_EN powers up, settles. START is applied to the bank and becomes the best code when the search begins, at the end of the warm-up. A CAL_EN pulse shorter than that leaves the previous best code in the bank.
 
 | Phase | Cycles | Outputs high | Action |
 |---|---|---|---|
-| auto-zero | AZ_CYCLES | det_az, det_rst | the detector stores its error current, C_A is held at reset |
-| preset | 1 | det_preset, det_rst | C_B is loaded with VRNG, C_A is reset |
+| auto-zero | AZ_CYCLES | det_az, and det_preset in all but the last cycle | the detector stores its error current and C_B is loaded with VRNG; the squarer's gates are held at their bias while both are high, so the cell samples once more with the gates free |
+| preset | 1 | det_preset, det_rst | C_B is loaded with VRNG again, C_A is reset, nothing integrates |
 | ranging count | 2 a count | det_int, then strobe | START is integrated one more cycle on C_A and compared with VRNG |
 | evaluation | N + 2 | see below | one code is read and compared with the held reading |
 
@@ -56,16 +56,16 @@ The search steps up from START while each code beats the held one. If the first 
 
 STROBE is the AND of a control registered on the rising edge and its copy on the falling edge, so it is high only in the second half of its cycle. The latch thus fires 2.5 ns after the integration stopped and has released before the next apply cycle.
 
-det_sel changes on the edge that starts an apply cycle, so the reset of that cycle is gated the same way and rises only at the falling edge. A reset that rose with the clock could reach the capacitor that has just become the held one for as long as det_sel lags det_rst through the pin buffers, and a few tens of picoseconds of reset would move a held reading by several millivolts. The detector therefore has 2.5 ns to reset the trial's capacitor. In the auto-zero and preset cycles det_sel does not change and det_rst is high for whole cycles.
+det_sel changes on the edge that starts an apply cycle, so the reset of that cycle is gated the same way and rises only at the falling edge. A reset that rose with the clock could reach the capacitor that has just become the held one for as long as det_sel lags det_rst through the pin buffers, and a few tens of picoseconds of reset would move a held reading by several millivolts. The detector therefore has 2.5 ns to reset the trial's capacitor. In the preset cycle det_sel does not change and det_rst is high for the whole cycle.
 
 ## Calibration time
 
-A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1). With the synchroniser, warm-up and auto-zero (22 cycles), the preset (1), the ranging (2 min(N + 1, 8) cycles) and the evaluations, it takes 23 + 2 min(N + 1, 8) + 7 (N + 2) cycles from the rise of CAL_EN to DONE.
+A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1). With the synchroniser, warm-up and auto-zero (23 cycles), the preset (1), the ranging (2 min(N + 1, 8) cycles) and the evaluations, it takes 24 + 2 min(N + 1, 8) + 7 (N + 2) cycles from the rise of CAL_EN to DONE.
 
 | N | Cycles | Time at 200 MHz |
 |---|---|---|
-| 1 | 48 | 240 ns |
-| 8 | 109 | 545 ns |
+| 1 | 49 | 245 ns |
+| 8 | 110 | 550 ns |
 
 Both counts are printed by the directed testbench (`python3 -m pytest -q tests/test_logic.py`, or Icarus on tests/logic/tb_cal_search.sv), which also checks the 600 ns limit of the specification's calibration row.
 
