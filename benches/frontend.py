@@ -4,14 +4,16 @@ import numpy as np
 
 from dolmen import measure, spice
 from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, STEP_CAP, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, Corner,
-                          bench_buffers, bond_wire, input_resistors, preamble, supplies, sweep, top)
+                          bench_buffers, bond_wire, input_resistors, lo_drive, preamble, supplies, sweep, top)
 from dolmen.cosim import logic_block
 
 INDUCTANCE = 1.5e-9
 START_OFFSET = 4
 CLOCK = 5e-9
 RESET_END = 7.5e-9
-CAL_LIMIT = 600e-9
+# The testbench's sequencer raises CAL_EN four cycles after reset and ends the search 20 ns after
+# DONE, or 600 ns after CAL_EN when DONE has not risen, so the LO can start at a fixed time.
+LO_START = 660e-9
 SETTLE = 30e-9
 PHASES = ("lo0", "lo90", "lo180", "lo270")
 COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "iref", "d0", "d1", "d2", "d3", "d4", "d5", "done", "run",
@@ -33,49 +35,27 @@ def tia_response(corner):
     return magnitude[0, 0], magnitude[2, 0]
 
 
-def stimulus(vdd):
-    # the calibration tone until run rises, then the two tones
-    gate = f"v(run_a)/{vdd:g}"
-    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*(1-{gate})"
-                  f" + {TONE_AMPLITUDE / 2:g}*(sin(2*pi*{WANTED:g}*time) + sin(2*pi*{THIRD:g}*time))*{gate}")
+def stimulus():
+    # the calibration tone until the LO starts, then the two tones
+    gate_cal = f"(time < {LO_START:g})"
+    gate_run = f"(time >= {LO_START:g})"
+    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*{gate_cal}"
+                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*(time-{LO_START:g}))*{gate_run}"
+                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*(time-{LO_START:g}))*{gate_run}")
     return (f"bsp sp 0 v = {expression}\n"
             f"bsn sn 0 v = -({expression})\n" + input_resistors())
 
 
-def lo_idle():
-    # four 25 % phases through 25 ohm with 30 ps edges, parked a second away until run rises
-    lines = []
-    for name in PHASES:
-        lines.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} 1 30p 30p 215p {1 / F_LO:g})")
-        lines.append(f"r{name} {name}_src {name} 25")
-    return "\n".join(lines) + "\n"
-
-
-def lo_start(vdd):
-    # the LO starts a nanosecond after the pause at run; an LO that ran from the start would
-    # put its edges, and so the simulator's time points, into the whole calibration
-    lines = []
-    for index, name in enumerate(PHASES):
-        lines.append(f"let delay = time[length(time)-1] + {1e-9 + index * 0.25 / F_LO:g}")
-        lines.append(f"alter @v{name}[pulse] = [ 0 {vdd:g} $&delay 30p 30p 215p {1 / F_LO:g} ]")
-    return "\n".join(lines) + "\n"
-
-
 def transient(corner, start_code):
-    # the run pauses when run rises, starts the LO and stops SETTLE + WINDOW later
-    limit = RESET_END + 16 * CLOCK + CAL_LIMIT
     saved = ("v(inp) v(inn) v(outip) v(outin) i(vdd) i(vref) "
              "v(xfe.d0) v(xfe.d1) v(xfe.d2) v(xfe.d3) v(xfe.d4) v(xfe.d5) v(done_a) v(run_a) v(cal_en) "
              + " ".join(f"v({phase}_src) i(v{phase})" for phase in PHASES))
     deck = preamble(corner, "* whole front end: calibration, then two tones") + supplies() \
-        + bond_wire(INDUCTANCE) + lo_idle() + stimulus(corner.vdd) + top() + bench_buffers() \
+        + bond_wire(INDUCTANCE) + lo_drive(LO_START) + stimulus() + top() + bench_buffers() \
         + logic_block(start_code, clock=CLOCK, reset_end=RESET_END) \
-        + f".tran 5p {limit + SETTLE + WINDOW + 2e-9:g} 0 {STEP_CAP:g}\n" \
+        + f".tran 5p {LO_START + SETTLE + WINDOW:g} 0 {STEP_CAP:g}\n" \
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
-        + f"save {saved}\n" \
-        + f"stop when v(run_a) > {corner.vdd / 2:g}\nrun\n" \
-        + f"let tail_end = time[length(time)-1] + {SETTLE + WINDOW + 1e-9:g}\n" \
-        + lo_start(corner.vdd) + "delete all\nstop when time > $&tail_end\nresume\n" \
+        + f"save {saved}\nrun\n" \
         + f"wrdata run.txt {saved}\n.endc\n.end\n"
     spice.run(deck, corner.folder, "run")
     return spice.read_columns(corner.folder / "run.txt", COLUMNS)
@@ -93,13 +73,14 @@ def main():
     half = corner.vdd / 2
     enabled = measure.first_rise(time, column["cal_en"], half)
     running = measure.first_rise(time, column["run"], half)
+    if running > LO_START:
+        raise measure.MeasurementError("CAL_EN still high when the LO starts")
 
-    # The testbench's sequencer ends a search that has not raised DONE after 620 ns, so a
-    # search that never finishes is reported by cal_done and cal_time_ns, and the code it left
-    # is still measured.
+    # a search that never raises DONE is reported by cal_done and cal_time_ns, and the code
+    # that it left is still measured
     done = column["done"][time < running].max() > half
     finished = measure.first_rise(time, column["done"], half) if done else running
-    start = running + SETTLE
+    start = LO_START + SETTLE
     code = measure.code_from_bits([column[f"d{bit}"][-1] for bit in range(6)], corner.vdd)
 
     v_in = column["vinp"] - column["vinn"]

@@ -20,7 +20,7 @@
 module frontend_cosim #(
     parameter int CAL_START  = 4,
     parameter int DONE_DELAY = 4,
-    parameter int TIMEOUT    = 124
+    parameter int TIMEOUT    = 120
 ) (
     input  logic [8:0]  din,
     output logic [14:0] dout
