@@ -68,7 +68,8 @@ xw_bwn bwn 0 cparasitic c=15f
 
 .control
 set num_threads=1
-option method=gear
+* no operating point of the extracted core converges without gmin stepping, so the direct attempt is skipped
+option method=gear noopiter
 
 * calibration: least differential output voltage at 3 GHz
 set best = 1e30
