@@ -153,9 +153,9 @@ T {75x the load resistor} 440 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPD2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 990 0 0 {name=l85 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 780 960 0 0 {name=l86 sig_type=std_logic lab=ND2}
-C {lab_pin.sym} 820 930 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 930 0 0 {name=l87 sig_type=std_logic lab=SD2}
 C {lab_pin.sym} 820 960 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {undegenerated diode, holds MN2's drain near MN1's} 840 1000 0 0 0.2 0.2 {}
+T {holds MN2's drain near MN1's} 840 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 960 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 930 0 0 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 990 0 0 {name=l92 sig_type=std_logic lab=VPG}
@@ -194,3 +194,7 @@ C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RLS w=0.5u l=72u model=rppd body=VSS spi
 C {lab_pin.sym} 0 1410 0 0 {name=l109 sig_type=std_logic lab=DD}
 C {lab_pin.sym} 0 1470 0 0 {name=l110 sig_type=std_logic lab=VPG}
 T {38 kohm level shift, about 0.25 V between MN1's drain and the load gates} 40 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 960 0 0 {name=RD2 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 930 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 990 0 0 {name=l90 sig_type=std_logic lab=SD2}
+T {2 kohm; without it the whole circuit's operating point needs source stepping, five times slower} 1240 1000 0 0 0.2 0.2 {}

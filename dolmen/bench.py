@@ -11,7 +11,7 @@ F_LO = 1e9
 WANTED = F_LO + 20e6
 THIRD = 3 * F_LO + 30e6
 CAL_TONE = 3 * F_LO
-# the LNTA's common-mode loop leaves saturation near 180 mV at slow (caltone bench)
+# the LNTA stays within 1 dB to 173 mV at tt and keeps saturation to about 180 mV at slow (caltone bench)
 CAL_AMPLITUDE = 0.15
 TONE_AMPLITUDE = 2e-3
 WINDOW = 100e-9
