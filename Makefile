@@ -42,9 +42,14 @@ typ: all
 corners: all
 	for corner in tt slow slow_cold fast; do signoff sim $(CONFIG) frontend --corner $$corner || exit 1; done
 
-test: all
+# both configurations run at once; the core's log is printed after the front end's
+test: all layout lvs-netlist
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; \
+	    signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	    signoff run $(CONFIG) || status=$$?; \
+	    wait $$core || status=$$?; \
+	    cat build/core_signoff.log; \
 	    echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 signoff: all

@@ -501,7 +501,7 @@ set lnta_mos {
     MP0 {pmos 4 0.5 1 NP0 NP0 VDD}
     MP1 {pmos 4 0.5 1 VCAS NP0 VDD}
     MPD {pmos 4.8 0.3 1 DD VPG SD}
-    MPD2 {pmos 8 0.3 2 ND2 ND2 VDD}
+    MPD2 {pmos 8 0.3 2 ND2 ND2 SD2}
 }
 # name {w l top bottom}
 set lnta_res {
@@ -513,6 +513,7 @@ set lnta_res {
     RSP {0.5 19 OUTP VCMS}
     RSN {0.5 19 OUTN VCMS}
     RD {0.5 11.36 VDD SD}
+    RD2 {0.5 3.8 VDD SD2}
     RLS {0.5 72 DD VPG}
 }
 # name {side top bottom}
@@ -681,7 +682,7 @@ proc res_row {names y x0} {
 
 proc draw_lnta {x0 y0} {
     global lnta_mos lnta_cap lnta
-    set nets {VSS VDD OUTN OUTP GP GN VCAS VPG SLN SLP IB NB0 NP0 NXR NT DD ND2 VMID VCMS SD XN XP}
+    set nets {VSS VDD OUTN OUTP GP GN VCAS VPG SLN SLP IB NB0 NP0 NXR NT DD ND2 VMID VCMS SD SD2 XN XP}
     set x [expr {$x0 - 2.0}]
     foreach n $nets {
         set w [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
@@ -748,7 +749,7 @@ proc draw_lnta {x0 y0} {
     set y [mos_row [lnta_row_units {MPD MPD2}] [expr {$y + 1.0}] $x0]
 
     # resistors
-    set y [res_row {RX RBP RBN RLN RLP RSP RSN RD RLS} [expr {$y + 1.0}] $x0]
+    set y [res_row {RX RBP RBN RLN RLP RSP RSN RD RD2 RLS} [expr {$y + 1.0}] $x0]
 
     # capacitors right of the rows: bottom plates by Metal5, VDD's top plate by TopMetal1
     global lnta_cap
