@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TOP ?= core
 
-.PHONY: all netlist cosim typ corners test signoff layout lvs-netlist pex layout-png model mc cal datasheet clean
+.PHONY: all netlist cosim typ corners test frontend-mc crossings signoff layout lvs-netlist pex layout-png model mc cal datasheet clean
 
 all: netlist cosim
 
@@ -51,6 +51,15 @@ test: all layout lvs-netlist
 	    wait $$core || status=$$?; \
 	    cat build/core_signoff.log; \
 	    echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# outside CI: the whole circuit over three mismatch samples at slow, and the block benches at the crossings
+frontend-mc: all
+	signoff sim benches/frontend_mc.toml frontend --corner slow --samples 3 --out build/signoff/frontend_mc
+
+CROSSING_BENCHES := notch capbank carry caltone lnta_noise loops mixer_ron latch
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 \
+	    --corner fast_hot_low,slow_passives_low,fast_passives_high --out build/signoff/crossings
 
 signoff: all
 	signoff run $(CONFIG)

@@ -19,12 +19,12 @@ Findings of the first review
      - The integrator kept charging through the strobe and the copy, so the held value was 1.3 to 1.7 times the compared one and every new code won. The search climbed towards code 63.
      - high
      - cal_search drives DET_INT and the detector integrates only while it is high. Strobe and copy read the frozen V_INT, and the copy goes through a buffer.
-     - detlatch bench (row detector_copy, at most 1 mV), the directed logic test, and frontend at every corner (row calibration_transistors). Covered now. The copy still misses by 0.1 to 4.2 mV, and that row is open.
+     - detlatch bench (row detector_decisions: the optimum against two codes away, each order of held and trial) and frontend at every corner (rows calibration_transistors and calibration_time). Not covered yet: the detector that replaced the copy misses detector_decisions, which stands in the open-items list.
    * - DR2
      - The detector gain grows 3 to 6 times from slow to slow_cold or fast, so START and START + 1 clipped above 700 mV at slow_cold and the latch offset chose the code.
      - high
      - A ranging step presets C_HOLD to VRNG and picks a window of 1 to 4 cycles that keeps START between 350 and 700 mV.
-     - detlatch bench at every corner (vint_start_mv, vint_opt_mv, rows detector_better and detector_worse) and frontend at every corner. Covered now with a stand-in source for the LNTA output in detlatch. V_INT at START stays below 350 mV at every corner, because the integrator's range at 1.08 V is narrower than the plan's, and detector_worse is open at slow and slow_cold.
+     - detlatch bench (n_window, reading_start_mv, row detector_reading) and frontend at every corner. Ranging now picks a window of 1 to 8 cycles against VRNG at 13/30 of VDD, with two integrating capacitors. Covered at slow and tt by single detlatch runs, not yet by a whole run at every corner.
    * - DR3
      - The bond wire sits on one side of the branch, so the bank's switch midpoints swing. Gates held at AC ground by inverters cost 4 dB of notch depth and made a common-mode output above the differential residue.
      - high
@@ -118,3 +118,83 @@ Findings of the second review
      - medium
      - Every search register is cleared asynchronously while CAL_EN is low, and the best code is kept.
      - the directed logic test, with the clock stopped as CAL_EN falls and restarted after it rises, after a search and in the middle of one. Covered now.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+These findings came from a reading of the first circuit with short runs of its own netlists, and from a reading of the revised calibration, benches and layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The integrating node was only its parasitics (about 31 fF at 85 kohm), so it settled within a cycle instead of integrating.
+     - high
+     - Two MIM integrating capacitors of about 0.5 pF, C_A and C_B, charged through PMOS steering cascodes.
+     - detlatch (row detector_linearity, the reading after twice the window against twice the reading). Not covered yet: 3.8 % at slow and 5.8 % at tt against 2 %, open.
+   * - DR11
+     - The squarer's own noise was about 12 mV rms per reading against an 11 mV signal at slow, which no transient shows.
+     - high
+     - A 150 mV calibration tone (caltone bench), a two-stage tailed preamplifier, and the detector's noise estimated from .noise over the window.
+     - detlatch (row detector_noise, an estimate from .noise). Not covered yet: 12.9 % of the optimum's reading at slow against 1.3 %, mostly the preamplifier's tail noise on the floating squarer gates; open.
+   * - DR12
+     - The replica's mismatch error current (about 4.8 uA rms) was 37 times the signal and pinned the node at a rail.
+     - high
+     - Two capacitors compared directly, so the error integrates equally on both, and an auto-zero cell at the start of each search.
+     - detlatch with 20 fixed-seed mismatch samples at slow (row detector_decisions_mismatch). Not covered yet: open.
+   * - DR13
+     - The copy onto C_HOLD left a pedestal of 1.1 to 5.2 mV against a 0.55 mV step.
+     - high
+     - No buffer and no copy. The held reading stays on its capacitor and the latch compares V_A with V_B.
+     - frontend at every corner (rows calibration_transistors, calibration_done, calibration_time).
+   * - DR14
+     - The preamplifier's gain at 3 GHz was 0.68 at slow.
+     - medium
+     - A two-stage tailed preamplifier with the replica on a DC bias.
+     - detlatch (row detector_preamp_gain, at least 2): 3.6 at slow and 5.6 at tt in single runs.
+   * - DR15
+     - The latch's 8 um / 0.5 um input pair gave about 2.8 mV rms of offset.
+     - medium
+     - A 64 um / 1 um input pair and 16 um / 0.5 um regenerative pairs.
+     - latch bench with 20 fixed-seed mismatch samples at slow (row latch_offset, sigma). Not covered yet: 1.37 mV against 1 mV, open.
+   * - DR16
+     - The cascodes gave 22 mS at slow and gain_loss read 3.91 dB at slow against the 4 dB that the extracted core must meet.
+     - medium
+     - Cascodes of 576 um, 36 mS at slow (row cascode_gm), and schematic targets of 3.3 dB loss and 27 dB HRR3.
+     - notch (row cascode_gm) and gainloss at every corner. The 27 dB target is missed at slow (26.5 dB in the notch bench), which stands in the open-items list.
+   * - DR17
+     - The LNTA's CMFB device left saturation at slow, and benches used stand-ins for the LNTA output and its loads.
+     - medium
+     - A level-shifted CMFB diode; the notch bench loaded by the real mixer and detector, detlatch driven by the whole top level with the controls through the kit's buffers.
+     - notch (row lnta_saturation_margin) and caltone (row calibration_tone_headroom) at every corner.
+   * - DR18
+     - After the 31 to 32 carry, bit 5's switch lifts its midpoints about 0.1 V for about 0.2 us, so the trial's reading moves by more than a code.
+     - high
+     - NMOS clamps hold every bit's midpoints at VSS while DRST is high, in the apply cycle.
+     - carry (row bank_carry_resistance) and detlatch (row detector_carry). The clamp's release as the reading starts stands in the open-items list.
+   * - DR19
+     - A 16-cycle window made the calibration 885 ns long.
+     - high
+     - Windows of 1 to 8 cycles; 110 cycles (550 ns) from CAL_EN to DONE at N = 8 from START = optimum + 4.
+     - the directed logic test (both counts) and frontend at every corner (row calibration_time, at most 600 ns).
+   * - DR20
+     - The whole-circuit bench ran at 2.24 s per simulated nanosecond with its step capped at 5 ps.
+     - high
+     - Trapezoidal integration at a 25 ps cap, and the direct operating-point attempt skipped. The tone window starts at a fixed time after the latest end of the search, because pausing the transient at DONE and resuming it failed (see the failure note on the paused transient).
+     - the timed whole continuous-integration run. The comparison against a 5 ps cap is in the failure note on the step cap.
+   * - DR21
+     - At 1.2 nH and at LO 0.9 GHz a code moves the reading by only 5 to 8 %, so a 2 mV error on 60 mV lands two codes away in 1 to 6 % of searches.
+     - high
+     - A comparison error of at most 1.3 % of the optimum's reading, with at least 150 mV at the optimum.
+     - detlatch (rows detector_reading and detector_noise) and the model's calibration rows, which are not built yet. Not covered yet.
+   * - DR22
+     - Capacitance-only extraction hides the branch's resistance, about 2.4 dB of HRR3 per ohm.
+     - medium
+     - The core is drawn as one cell with the branch on TopMetal1 and TopMetal2; the drawing script prints the routes' resistance.
+     - make layout (branch_route_ohm = 0.129 against 0.2). No row yet, because signoff judges a command bench only when it reads the netlist; listed as a tool row.

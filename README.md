@@ -76,36 +76,42 @@ Since that run the notch bench loads the LNTA with the mixer (LO held low) and t
 | OUTIP, OUTIN, OUTQP, OUTQN | out | baseband outputs of the I and Q TIAs |
 | CAL_EN | in | calibration enable, powers the detector |
 | C0 to C5 | in | bank code from cal_search, switch on at 1 |
-| DRST, DINT, DHOLD, DPRESET, DSTROBE | in | detector and latch controls from cal_search |
-| CMP | out | latch result to cal_search, 1 when V_INT is below V_HOLD |
+| DRST, DINT, DSEL, DPRESET, DAZ, DSTROBE | in | detector and latch controls from cal_search; DRST also clamps the bank's switch midpoints |
+| CMP | out | latch result to cal_search, 1 when V_A is below V_B |
 
-Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 150 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search is described in doc/calibration_logic.md and the detector in doc/detector.md.
+Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 150 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search and its timing are described in doc/calibration_logic.md, the detector in doc/detector.md and the latch in doc/latch.md.
 
 ## Use
 
-Two commands do all the set-up and checking. Both need the tools listed below on the PATH and the PDK under `PDK_ROOT`.
+Every command needs the tools listed below on the PATH and the PDK under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation library, then runs the whole-circuit bench at typical and prints HRR3 and conversion gain |
-| `make test` | the continuous-integration check: the project's own tests, then `signoff run signoff/frontend.toml` whole, then the open-items list |
+| `make typ` | builds the netlists and the cosimulation libraries, then runs the whole-circuit bench at typical and prints HRR3 and conversion gain |
 | `make corners` | the whole-circuit bench at tt, slow, slow_cold and fast |
-| `make layout`, `make pex`, `make model`, `make mc`, `make cal`, `make datasheet` | not built yet; each stops with a message naming the open item |
+| `make test` | the continuous-integration check: the project's own tests, then `signoff run` on signoff/core.toml and signoff/frontend.toml, then the open-items list |
+| `make layout` | draws the core (LNTA, bank and branch) with layout/core.tcl into build/layout/core.gds and prints the branch routes' resistance |
+| `make pex` | extracts the drawn core (capacitance only) through `signoff extract` |
+| `make layout-png` | writes doc/core_layout.png from the drawn core |
+| `make frontend-mc` | outside CI: the whole-circuit bench at slow over three fixed-seed mismatch samples |
+| `make crossings` | outside CI: the block benches at fast and hot at 1.08 V, and with the passives against the transistors |
+| `make model`, `make mc`, `make cal`, `make datasheet` | not built yet; each stops with a message naming the open item |
 
-`signoff` is a tool the project needs: it is the sign-off command of this machine (`signoff help`), and it judges every figure against the specification's limits in `signoff/frontend.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Until then its verdict is SIGNOFF OPEN, with every unmet row, cell and fault in `signoff/pending`.
+`signoff` is a tool the project needs: it is the sign-off command of this machine (`signoff help`), and it judges every figure against the specification's limits in `signoff/frontend.limits.toml`, and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only a last line of SIGNOFF PASS is signed off. Until then its verdict is SIGNOFF OPEN, with every unmet row, cell and fault in `signoff/pending`.
 
-Other tools: ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, Python 3 with NumPy and pytest, and matplotlib for tools/plots.py only.
+Other tools: ngspice 45 with XSPICE d_cosim, xschem, Magic with the kit's technology, KLayout's Python module (for the layout's marker layer and picture), Verilator (through ngspice's vlnggen), Icarus Verilog, Python 3 with NumPy and pytest, and matplotlib for tools/plots.py only.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| design/ | leaf cells as xschem schematics (lnta, capbank, mixer, ota, detector, strongarm, bias), tia.spice and frontend.spice above them |
+| design/ | leaf cells as xschem schematics (lnta, capbank, mixer, ota, detector, strongarm, bias), and tia.spice, core.spice and frontend.spice above them |
+| layout/ | core.tcl, the Magic script that draws the core |
 | rtl/ | cal_search.sv and its d_cosim wrapper cal_cosim.sv |
-| benches/ | ngspice decks and the Python benches frontend.py and gainloss.py |
-| dolmen/ | measurement code used by the benches (tone bins, HRR3 at one IF, power, code readout) |
-| tests/ | tests of the measurement code, the directed logic test and the cosimulation check |
-| doc/ | design notes, the design review table and one note for each design failure |
-| signoff/ | the sign-off configuration, the locked limits and the open-items list |
+| benches/ | ngspice decks, the Python benches (frontend, gainloss, detlatch), the testbench's sequencer frontend_cosim.sv, and the configurations run outside CI |
+| dolmen/ | measurement code used by the benches (tone bins, HRR3 at one IF, power, code readout, first crossing) |
+| tests/ | tests of the measurement code, the directed logic test, the cosimulation checks (tests/cases) and the planted faults (tests/faults) |
+| doc/ | design notes, the design review table, the layout picture and one note for each design failure (index in doc/failures.md) |
+| signoff/ | the two sign-off configurations, the locked limits and the open-items list |
 
-The leaf schematics place every device on a grid and connect it by a net label on each pin, with the reason for its size in a text beside it. They were first laid out by short scripts that are not kept, and they are maintained as schematics. tools/ holds the two generators of committed files: plots.py (the PNG plots in doc/) and results_table.py (the table above).
+The leaf schematics place every device on a grid and connect it by a net label on each pin, with the reason for its size in a text beside it. They were first laid out by short scripts that are not kept, and they are maintained as schematics. tools/ holds the generators of committed files: plots.py (the PNG plots in doc/), layout_png.py (doc/core_layout.png), results_table.py (the table above) and extblock.py, which adds the kit's resistor marker layer to the GDS that Magic writes.
