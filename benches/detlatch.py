@@ -77,7 +77,7 @@ class Schedule:
             # the gate bias is released one cycle before the auto-zero cell
             self.add(code=start_code, daz=1, dpreset=int(index < AZ_CYCLES - 1))
         if ranging:
-            self.add(code=start_code, drst=1)
+            self.add(code=start_code, drst=1, dpreset=1)
             self.reset_end = len(self.cycles)
             for _ in range(MAX_WINDOW):
                 self.add(code=start_code, dint=1)
@@ -90,7 +90,7 @@ class Schedule:
 
     def evaluate(self, name, code, capacitor, window, middle=False):
         select = int(capacitor == "b")
-        self.add(code=code, drst=1, dsel=select)
+        self.add(code=code, drst=1, dsel=select, apply=1)
         start = len(self.cycles)
         for _ in range(window):
             self.add(code=code, dint=1, dsel=select)
@@ -109,7 +109,10 @@ class Schedule:
         points = [(0.0, self.level(pin, 0))]
         for index in range(len(self.cycles) + 1):
             edge = index * CYCLE + SETTLE
-            if pin == "dstrobe":
+            # cal_search also holds the apply cycle's reset to its second half, because DSEL moves at its start
+            second_half = pin == "dstrobe" or (pin == "drst" and index < len(self.cycles)
+                                               and self.cycles[index].get("apply"))
+            if second_half:
                 high = self.level(pin, index) if index < len(self.cycles) else 0
                 changes = [(edge, 0), (index * CYCLE + CYCLE / 2 + SETTLE, high)]
             else:
