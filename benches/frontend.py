@@ -53,7 +53,7 @@ def transient(corner, start_code):
     deck = preamble(corner, "* whole front end: calibration, then two tones") + supplies() \
         + bond_wire(INDUCTANCE) + lo_drive(LO_START) + stimulus() + top() + bench_buffers() \
         + logic_block(start_code, clock=CLOCK, reset_end=RESET_END) \
-        + f".tran 5p {LO_START + SETTLE + WINDOW:g} 0 {STEP_CAP:g}\n" \
+        + f".tran 5p {LO_START + SETTLE + WINDOW + 1e-9:g} 0 {STEP_CAP:g}\n" \
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
         + f"save {saved}\nrun\n" \
         + f"wrdata run.txt {saved}\n.endc\n.end\n"
