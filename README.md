@@ -14,55 +14,20 @@ dolmen-trap is a SAW-less receiver front end for IHP SG13G2 at 1.08 to 1.32 V an
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists from xschem, with junction areas and estimated wire loads), made by one whole `signoff run signoff/frontend.toml` as `.ci/run` calls it, on a clean clone of commit c7007cf on 2026-12-20 (SIGNOFF OPEN). No figure is from an extracted layout, since the core is not drawn yet, and none is from the model, which is not built yet. The table was written by tools/results_table.py from that run's folders. Rows that name one corner (power, conversion_gain_typical and the logic rows) are judged at tt only, and the other corners' figures are printed for reference. Empty cells are rows whose bench does not exist yet. Every unmet or unbuilt row stands in signoff/pending with its reason.
+The README's table of every row at every corner is written by tools/results_table.py from the run folders of one whole `signoff run`, as `.ci/run` calls it. The last whole run of the circuit as it now stands, on a clean clone of commit 05494ad, had not finished when these lines were written, so no such table stands here yet, and the table of the first circuit was removed because none of its blocks is the same. The figures below are from single-bench runs of this circuit, each named by its command, all from the schematic (transistor netlists from xschem, with junction areas and estimated wire loads) unless they say otherwise. Every unmet or unbuilt row stands in signoff/pending with its reason.
 
-| Row | Limit | Unit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|---|
-| hrr3 | at least 24 | dB | 30.3 | 26.76 | 30.1 | 29.52 |
-| hrr3_mismatch | at least 22 | dB |  |  |  |  |
-| calibration | at most 1 | codes |  |  |  |  |
-| gain_loss | at most 4 | dB | 3.208 | 3.909 | 3.133 | 2.671 |
-| noise_figure | at most 6 | dB |  |  |  |  |
-| tia_phase_margin | at least 55 | deg | 64.62 | 65.38 | 65.79 | 64.03 |
-| power | at most 18 | mW | 14.84 | 12.2 | 11.53 | 17.78 |
-| hrr3_sweep (stretch) | at least 30 | dB |  |  |  |  |
-| conversion_gain_typical | at least 20 | dB | 24.32 | 22.26 | 25.17 | 25.08 |
-| conversion_gain | at least 17 | dB | 24.32 | 22.26 | 25.17 | 25.08 |
-| cmfb1_phase_margin | at least 45 | deg | 132 | 132.1 | 127.5 | 133.6 |
-| cmfb2_phase_margin | at least 45 | deg | 68.1 | 70.17 | 65.29 | 62.69 |
-| lnta_cmfb_phase_margin | at least 45 | deg | 62.78 | 78.78 | 61.1 | 55.74 |
-| model_agreement | at most 3 | dB |  |  |  |  |
-| logic_bench | at most 0 | count |  |  |  |  |
-| logic_reset | at most 0 | count |  |  |  |  |
-| setup_slack | at least 0 | ns |  |  |  |  |
-| hold_slack | at least 0 | ns |  |  |  |  |
-| routing | at most 0 | count |  |  |  |  |
-| calibration_transistors | at most 1 | codes | 1 | 5 | 1 | 0 |
-| bank_range_low | at most 0.7 | pF | 0.5175 | 0.5416 | 0.5296 | 0.4965 |
-| bank_range_high | at least 2.22 | pF | 3.364 | 3.685 | 3.677 | 3.04 |
-| bank_resistance_small | at most 4 | ohm | 2.471 | 2.512 | 2.438 | 2.716 |
-| bank_settling_up | at most 5 | ns | 2.973 | 3.223 | 3.183 | 2.732 |
-| bank_settling_down | at most 5 | ns | 2.938 | 3.172 | 3.127 | 2.703 |
-| notch_hrr3_estimate | at least 24 | dB | 28.22 | 27.16 | 27.5 | 28.65 |
-| lnta_noise | at most 4.39 | dB | 3.805 | 4.162 | 3.33 | 3.533 |
-| mixer_on_resistance | at most 50 | ohm | 16.91 | 29.05 | 30.47 | 11.08 |
-| detector_copy | at most 1 | mV | 1.938 | 5.215 | 4.022 | 1.089 |
-| detector_better | at least 1 | flag | 1 | 1 | 1 | 1 |
-| detector_worse | at most 0 | flag | 0 | 1 | 1 | 0 |
+| Figure (row) | Limit | Value | Run |
+|---|---|---|---|
+| HRR3 after calibration (hrr3) | at least 24 dB | 26.6 dB at slow | `signoff sim signoff/frontend.toml frontend --corner slow` |
+| conversion gain (conversion_gain) | at least 17 dB | 23.3 dB at slow | same run |
+| power | at most 18 mW at tt | 12.07 mW at slow, IREF's 0.054 mW included | same run |
+| calibration from START = optimum + 4 (calibration_transistors) | within 1 code | code 28 against 25, 3 codes away, at slow | same run |
+| calibration time (calibration_time) | at most 600 ns | 400 ns at slow | same run |
+| gain_loss, worse of 1.5 and 1.2 nH | at most 4 dB | 2.66 dB at slow (1.89 dB at 1.5 nH) | `signoff sim signoff/frontend.toml gainloss --corner slow` |
+| extracted core's HRR3 estimate, loaded by the mixer and detector | at least 24 dB | 25.8 dB at tt, 26.1 dB at slow, extracted core | `signoff sim signoff/core.toml core_notch` at tt and slow |
+| drawn core | zero DRC errors, LVS match | 0 errors, match | `signoff run signoff/core.toml` |
 
-The rows from hrr3 to routing are the specification's. The specification holds hrr3 and gain_loss on the extracted core, so their schematic figures sign nothing off until the core is drawn. The rows from calibration_transistors down are the project's own checks of the blocks and of the calibration on transistors. At tt the calibration starts at code 33, four codes above the swept optimum (29), and leaves code 28 (doc/calibration.png). It lands within one code at tt, slow_cold and fast, but five codes away at slow, where the detector's 5 % step is smaller than its copy pedestal. The detected output over the codes at tt is in doc/notch_sweep.png. Both pictures were drawn by tools/plots.py from the same run.
-
-| Bench | Runs | Time per corner in that run |
-|---|---|---|
-| frontend | 64-code .ac sweep for the swept optimum, the TIA's own .ac response at 20 and 30 MHz, then a 590 ns transient of the whole circuit with cal_search in d_cosim: calibration from START = optimum + 4, then the 1.02 GHz and 3.03 GHz tones and a 100 ns window | 22 to 23 min |
-| gainloss | open branch, then sweep and tuned transient at 1.5 nH and at 1.2 nH; loss_db is the worse | 17 to 19 min |
-| loops | TIA, both OTA CMFB loops and the LNTA CMFB loop, with the LNTA, notch and mixer at the TIA input | under 10 s |
-| detlatch | detector and latch: ranging, six evaluations and a latch sweep | under 2 min |
-| notch, capbank, carry, lnta_noise, mixer_ron | block checks of the review findings | under 1 min |
-
-The whole continuous-integration run took about 25 minutes on 8 cores. The times are wall-clock times of single-threaded runs, eight at a time, taken from the run folders.
-
-Since that run the notch bench loads the LNTA with the mixer (LO held low) and the detector, the carry bench reads the bank at 3 GHz after each carry with the midpoint clamp, and the caltone bench steps the calibration tone to find the LNTA's 1 dB point. Single runs of these at slow, on a machine shared with other simulations, took about 4, 9 and 18 minutes.
+In the slow run the search measured START (29), lost at 30, won at 28, lost at 27 and left code 28, three codes from the swept optimum (25); DONE rose 400 ns after CAL_EN. The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the LNTA and bank figures at every corner in the block benches (notch, carry, caltone, capbank, lnta_noise, loops), whose rows are listed in signoff/frontend.toml.
 
 ## Pins of dolmen_trap
 
