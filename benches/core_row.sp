@@ -94,8 +94,10 @@ reset
 ac lin 3 1e9 3e9
 let vin = v(inp) - v(inn)
 let gdt = mag((i(vop) - i(von))/vin)
-set gt1 = $&gdt[0]
-set gt3 = $&gdt[2]
+let gt1 = gdt[0]
+let gt3 = gdt[2]
+set gt1 = $&gt1
+set gt3 = $&gt3
 destroy all
 
 alterparam wire = 0
