@@ -4,4 +4,4 @@ Case: the frontend bench ran `.tran 5p` with gear integration, which caps the st
 
 Cause: with gear the step is set by the truncation error at the 3 GHz tone and at the 30 ps edges, not by the cap (the 20 ps run averaged 9.1 ps over 64,880 points). Gear also damps the bond wire's resonance (Q near 15 at 3 GHz) at any step that is a sizeable part of its period, which moves the notch and so the readings (see the failure note on gear damping in detlatch). The first detector's readings differed by less than a millivolt between codes, and the damping moved them by as much.
 
-Fix: trapezoidal integration with the step capped at 25 ps, which follows the .ac sweep within a few percent in detlatch. The new circuit ran at about 1.3 s per simulated nanosecond at slow with trapezoidal integration, against 4.7 s with gear at 5 ps on the same machine load. The whole circuit at slow was run once with trapezoidal integration at each cap (`signoff sim signoff/frontend.toml frontend --corner slow`, with STEP_CAP at 25 ps and, in a scratch copy, at 5 ps).
+Fix: trapezoidal integration with the step capped at 25 ps, which follows the .ac sweep within a few percent in detlatch. The new circuit ran at about 1.3 s per simulated nanosecond at slow with trapezoidal integration, against 4.7 s with gear at 5 ps on the same machine load. The whole circuit at slow was run once with trapezoidal integration at each cap (`signoff sim signoff/frontend.toml frontend --corner slow`, with STEP_CAP at 25 ps and, in a scratch copy, at 5 ps). The 5 ps run reached 706 ns of its 790 ns and was stopped by signoff's 60-minute time-out, with no figure written, so the comparison of the figures at the two caps is still open.
