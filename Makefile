@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TOP ?= core
 
-.PHONY: all netlist cosim typ corners test frontend-mc crossings signoff layout lvs-netlist pex layout-png model mc cal datasheet clean
+.PHONY: all netlist cosim typ corners test frontend-mc detlatch-mc crossings signoff layout lvs-netlist pex layout-png model mc cal datasheet clean
 
 all: netlist cosim
 
@@ -55,6 +55,9 @@ test: all layout lvs-netlist
 # outside CI: the whole circuit over three mismatch samples at slow, and the block benches at the crossings
 frontend-mc: all
 	signoff sim benches/frontend_mc.toml frontend --corner slow --samples 3 --out build/signoff/frontend_mc
+
+detlatch-mc: all
+	signoff sim benches/detlatch_mc.toml detlatch --corner slow --samples 20 --out build/signoff/detlatch_mc
 
 CROSSING_BENCHES := notch capbank carry caltone lnta_noise loops mixer_ron latch
 crossings: all

@@ -147,7 +147,7 @@ These findings came from a reading of the first circuit with short runs of its o
      - The replica's mismatch error current (about 4.8 uA rms) was 37 times the signal and pinned the node at a rail.
      - high
      - Two capacitors compared directly, so the error integrates equally on both, and an auto-zero cell at the start of each search.
-     - detlatch with 20 fixed-seed mismatch samples at slow (row detector_decisions_mismatch). Not covered yet: open.
+     - detlatch with 20 fixed-seed mismatch samples at slow (row detector_decisions_mismatch, run outside CI by make detlatch-mc, since each sample takes about ten minutes). Not covered yet: open.
    * - DR13
      - The copy onto C_HOLD left a pedestal of 1.1 to 5.2 mV against a 0.55 mV step.
      - high

@@ -59,6 +59,7 @@ Every command needs the tools listed below on the PATH and the PDK under `PDK_RO
 | `make pex` | extracts the drawn core (capacitance only) through `signoff extract` |
 | `make layout-png` | writes doc/core_layout.png from the drawn core |
 | `make frontend-mc` | outside CI: the whole-circuit bench at slow over three fixed-seed mismatch samples |
+| `make detlatch-mc` | outside CI: the detector's decisions at slow over 20 fixed-seed mismatch samples |
 | `make crossings` | outside CI: the block benches at fast and hot at 1.08 V, and with the passives against the transistors |
 | `make model`, `make mc`, `make cal`, `make datasheet` | not built yet; each stops with a message naming the open item |
 
