@@ -19,12 +19,14 @@ The README's table of every row at every corner is written by tools/results_tabl
 | Figure (row) | Limit | Value | Run |
 |---|---|---|---|
 | HRR3 after calibration (hrr3) | at least 24 dB | 26.6 dB at slow | `signoff sim signoff/frontend.toml frontend --corner slow` |
+| HRR3, conversion gain, power and calibration at tt | | 28.15 dB, 24.52 dB, 14.70 mW, code 29 on the swept optimum (29) after 290 ns | the frontend run at tt of the whole CI run on commit 05494ad, read from its run folder |
 | conversion gain (conversion_gain) | at least 17 dB | 23.3 dB at slow | same run |
 | power | at most 18 mW at tt | 12.07 mW at slow, IREF's 0.054 mW included | same run |
 | calibration from START = optimum + 4 (calibration_transistors) | within 1 code | code 28 against 25, 3 codes away, at slow | same run |
 | calibration time (calibration_time) | at most 600 ns | 400 ns at slow | same run |
 | gain_loss, worse of 1.5 and 1.2 nH | at most 4 dB | 2.66 dB at slow (1.89 dB at 1.5 nH) | `signoff sim signoff/frontend.toml gainloss --corner slow` |
-| extracted core's HRR3 estimate, loaded by the mixer and detector | at least 24 dB | 25.8 dB at tt, 26.1 dB at slow, extracted core | `signoff sim signoff/core.toml core_notch` at tt and slow |
+| extracted core's HRR3 estimate, core alone with its outputs at ac ground (core_hrr3_estimate) | at least 24 dB | 25.21 dB at tt, 24.48 dB at slow, 24.50 dB at slow_cold, extracted core | `signoff sim signoff/core.toml core_row --corner tt` and `--corner slow,slow_cold` |
+| extracted core's HRR3 estimate, loaded by the mixer and detector | | 25.8 dB at tt, 26.1 dB at slow, extracted core | `signoff sim signoff/core.toml core_notch` at tt and slow |
 | drawn core | zero DRC errors, LVS match | 0 errors, match | `signoff run signoff/core.toml` |
 
 In the slow run the search measured START (29), lost at 30, won at 28, lost at 27 and left code 28, three codes from the swept optimum (25); DONE rose 400 ns after CAL_EN. The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the LNTA and bank figures at every corner in the block benches (notch, carry, caltone, capbank, lnta_noise, loops), whose rows are listed in signoff/frontend.toml.
