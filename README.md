@@ -19,7 +19,9 @@ The README's table of every row at every corner is written by tools/results_tabl
 | Figure (row) | Limit | Value | Run |
 |---|---|---|---|
 | HRR3 after calibration (hrr3) | at least 24 dB | 26.6 dB at slow | `signoff sim signoff/frontend.toml frontend --corner slow` |
-| HRR3, conversion gain, power and calibration at tt | | 28.15 dB, 24.52 dB, 14.70 mW, code 29 on the swept optimum (29) after 290 ns | the frontend run at tt of the whole CI run on commit 05494ad, read from its run folder |
+| HRR3, conversion gain, power and calibration at tt | | 28.15 dB, 24.52 dB, 14.70 mW, code 29 on the swept optimum (29) after 290 ns | the frontend runs of the whole CI run on commit 05494ad, read from its run folders |
+| the same at slow_cold | | 27.46 dB, 25.26 dB, 11.41 mW, code 27 against 25 after 355 ns | same run |
+| the same at fast | | 28.69 dB, 25.28 dB, 17.65 mW, code 31 against 32 after 260 ns | same run |
 | conversion gain (conversion_gain) | at least 17 dB | 23.3 dB at slow | same run |
 | power | at most 18 mW at tt | 12.07 mW at slow, IREF's 0.054 mW included | same run |
 | calibration from START = optimum + 4 (calibration_transistors) | within 1 code | code 28 against 25, 3 codes away, at slow | same run |

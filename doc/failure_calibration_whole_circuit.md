@@ -15,3 +15,8 @@ Fix: cal_search waits 16 cycles (80 ns) after CAL_EN before it presets C_HOLD, a
 ## Attempt 3: warm-up, common-mode tracking and the mended latch
 Case: with the warm-up, the replica gates coupled from both preamplifier outputs and the StrongARM of doc/failure_latch_hysteresis.md, the search at tt measured START (33), lost at 34, then stepped down through 32 to 28 and stopped when 27 lost. It left code 28, one code from the swept optimum. This was first run on a copy of the netlist (build/work, not kept), and the frontend bench's own run at tt is in the README.
 Ranging still reads 549, 625, 645 and 651 mV, so the window is the longest and the evaluations sit near the top of the integrator (650 to 675 mV), where the readings are compressed. The integrator's top at tt (about 0.69 V, set by the PMOS cascode's gate at 0.3 VDD) lies below VRNG (0.76 V), so ranging cannot reach VRNG. A run with VRNG moved to VDD/2 chose a window of one cycle, and the search stopped at 32, three codes away, so VRNG stays at 19/30 of VDD until the integrator's range is widened.
+
+## Attempt 4: two integrating capacitors compared directly
+Case: with the detector rebuilt around C_A and C_B, the auto-zero and the bank's midpoint clamp, the whole CI run on commit 05494ad (frontend at every corner) left code 29 on the swept optimum at tt, 31 against 32 at fast, 27 against 25 at slow_cold and 28 against 25 at slow, where the search measured START (29), lost at 30, won at 28 and lost at 27. DONE rose 260 to 400 ns after CAL_EN.
+Cause: not settled. The detector's comparison noise estimate is 12.9 % of the optimum's reading at slow, which no transient shows, but the transient's own readings near the optimum also place the code two below the optimum under it in detlatch at slow and tt; the clamp's release at the start of each reading and the preamplifier's common mode are the candidates (see doc/detector.md and the failure note on the clamp release).
+Fix: open.
