@@ -39,7 +39,7 @@ def calibration(folder, output):
     figure, axes = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     axes[0].step(time * 1e9, code, where="post")
     axes[0].set_ylabel("bank code")
-    axes[0].axvline(frontend.CAL_END * 1e9, color="grey", linewidth=0.8)
+    axes[0].axvline(frontend.LO_START * 1e9, color="grey", linewidth=0.8)
     axes[0].set_title(f"Calibration, then two tones ({folder.name}, schematic)", fontsize=9)
     axes[1].plot(time * 1e9, column["voutip"] - column["voutin"], linewidth=0.6)
     axes[1].set_ylabel("I output, V")

@@ -31,7 +31,7 @@ The README's table of every row at every corner is written by tools/results_tabl
 | extracted core's HRR3 estimate, loaded by the mixer and detector | | 25.8 dB at tt, 26.1 dB at slow, extracted core | `signoff sim signoff/core.toml core_notch` at tt and slow |
 | drawn core | zero DRC errors, LVS match | 0 errors, match | `signoff run signoff/core.toml` |
 
-In the slow run the search measured START (29), lost at 30, won at 28, lost at 27 and left code 28, three codes from the swept optimum (25); DONE rose 400 ns after CAL_EN. The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the LNTA and bank figures at every corner in the block benches (notch, carry, caltone, capbank, lnta_noise, loops), whose rows are listed in signoff/frontend.toml.
+In the slow run the search measured START (29), lost at 30, won at 28, lost at 27 and left code 28, three codes from the swept optimum (25); DONE rose 400 ns after CAL_EN. The code over the calibration and the I output at tt are in doc/calibration.png, and the detected output over the codes at tt in doc/notch_sweep.png, both drawn by tools/plots.py from the frontend run at tt of the CI run on commit 05494ad. The short spike on the code at the 32 to 31 step is the skew of the six pin buffers, which the apply cycle absorbs (doc/calibration_logic.md). The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the LNTA and bank figures at every corner in the block benches (notch, carry, caltone, capbank, lnta_noise, loops), whose rows are listed in signoff/frontend.toml.
 
 ## Pins of dolmen_trap
 
