@@ -8,9 +8,10 @@ PINS = "run_d cal_en done_d dstrobe daz dpreset dsel dint drst c5 c4 c3 c2 c1 c0
 def logic_block(start_code, clock, reset_end):
     """cal_search with the testbench's own sequencer in d_cosim, which drives CAL_EN itself.
 
-    CAL_EN falls a fixed number of cycles after DONE, and run_d rises on that edge, to gate
-    the LO and the tones through its buffer (see bench_buffers). The analog pins enter
-    through adc_bridge and leave through dac_bridge into the pins' buffers.
+    CAL_EN falls a fixed number of cycles after DONE, or after the sequencer's time-out, and
+    run_d rises on that edge; the testbench reads it through its buffer (see bench_buffers)
+    to check that the search ended before the LO starts. The analog pins enter through
+    adc_bridge and leave through dac_bridge into the pins' buffers.
     """
     if not SEQUENCER.exists():
         raise SystemExit(f"{SEQUENCER} is missing: run make cosim")
