@@ -74,6 +74,11 @@ xw_xn xn 0 cparasitic c=15f
 
 .include $ROOT/design/tia.spice
 
+* The detector's squarer gates and integrating capacitors float while the auto-zero and
+* reset are open, so at slow_cold no operating point converged without a path to ground;
+* 1 Tohm on every node gives them one and loads nothing at 1 or 3 GHz.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 option method=gear
