@@ -5,7 +5,8 @@ from dolmen.bench import (F_LO, STEP_CAP, TONE_AMPLITUDE, WANTED, Corner, bond_w
                           detector_controls, input_resistors, lo_drive, open_branch, preamble, supplies, sweep,
                           top)
 
-SETTLE = 30e-9
+# the gain at tt moves by 0.003 dB against a 30 ns settle
+SETTLE = 20e-9
 # one period of the 20 MHz IF, since only the wanted tone is measured here
 WINDOW = 50e-9
 INDUCTANCES = (1.5e-9, 1.2e-9)

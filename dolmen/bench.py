@@ -31,7 +31,7 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
 
 
-def preamble(corner, title):
+def preamble(corner, title, nodesets=""):
     return "\n".join([
         title,
         f".include {corner.header}",
@@ -42,13 +42,27 @@ def preamble(corner, title):
         # Trapezoidal integration, because gear damps the bond wire's resonance (Q near 15 at
         # 3 GHz) at any step that is a sizeable part of its period and so moves the notch.
         # Every node gets 1 Tohm to ground, without which both methods stopped on a timestep
-        # too small at fast. No operating point of the whole circuit converges without gmin
-        # stepping, so the direct attempt is skipped (noopiter), which halves the 64-code sweep
-        # and gives the same figures.
-        ".option method=trap reltol=1e-3 rshunt=1e12 noopiter",
+        # too small at fast. From the simulator's own first guess no operating point of the
+        # whole circuit converges without gmin or source stepping, so the direct attempt is
+        # skipped (noopiter). A deck given the nodesets of a solved operating point keeps the
+        # direct attempt, which then converges in a few iterations.
+        ".option method=trap reltol=1e-3 rshunt=1e12" + ("" if nodesets else " noopiter"),
         f".param vdd={corner.vdd}",
-        "",
+        nodesets,
     ])
+
+
+def nodesets(corner, circuit, name):
+    """Node voltages of the circuit's operating point, found by stepping, as .nodeset lines."""
+    deck = preamble(corner, f"* {name}: operating point") + circuit \
+        + f".control\nset num_threads=1\nop\nset filetype=ascii\nwrite {name}.raw\n.endc\n.end\n"
+    spice.run(deck, corner.folder, name)
+    # internal nodes of the compact models (named with #) cannot take a nodeset
+    voltages = {node: value for node, value in spice.read_operating_point(corner.folder / f"{name}.raw").items()
+                if "#" not in node}
+    if len(voltages) < 100:
+        raise spice.SimulationError(f"{name}: only {len(voltages)} node voltages")
+    return "".join(f".nodeset v({node})={value:.12g}\n" for node, value in voltages.items())
 
 
 def bond_wire(inductance):
@@ -132,14 +146,20 @@ def detector_controls(enabled):
 def sweep(corner, inductance, name="sweep"):
     """Detected differential output at f_LO and 3 f_LO for every code, mixer open as in calibration."""
     vdd = corner.vdd
+    circuit = supplies() + bond_wire(inductance) + lo_held_low() + code_sources(0) + detector_controls(True) \
+        + "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180\n" + input_resistors() \
+        + top() + bench_buffers(driven=False)
+
+    # Every code's operating point starts from code 0's, so each takes about a dozen Newton
+    # iterations where stepping from scratch took hundreds.
+    guess = nodesets(corner, circuit, f"{name}_op")
     steps = []
     for code in range(64):
         steps += [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
         steps += ["ac lin 3 1e9 3e9", f"wrdata {name}.txt mag(v(xfe.outp)-v(xfe.outn))", "destroy all"]
-    deck = preamble(corner, f"* {name}: LNTA, bond wire and bank over the codes") + supplies() \
-        + bond_wire(inductance) + lo_held_low() + code_sources(0) + detector_controls(True) \
-        + "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180\n" + input_resistors() \
-        + top() + bench_buffers(driven=False) + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
+    deck = preamble(corner, f"* {name}: LNTA, bond wire and bank over the codes", guess) + circuit \
+        + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
+    (corner.folder / f"{name}.txt").unlink(missing_ok=True)
     spice.run(deck, corner.folder, name)
     frequency, magnitude = spice.read_table(corner.folder / f"{name}.txt", 1)
     if len(frequency) != 192:

@@ -62,3 +62,28 @@ def read_columns(path, names):
     if data.shape[0] < 2 or data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name}: short, misshapen or non-finite data")
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_operating_point(path):
+    """Node voltages of a one-point plot written by `write` with filetype=ascii, by node name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name}: no operating point written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Variables:")
+        end = lines.index("Values:")
+    except ValueError:
+        raise SimulationError(f"{path.name}: not an ascii raw file") from None
+    variables = [line.split() for line in lines[start + 1:end]]
+    values = " ".join(lines[end + 1:]).split()
+    # the point's index comes first
+    if len(values) != len(variables) + 1 or any(len(fields) != 3 for fields in variables):
+        raise SimulationError(f"{path.name}: {len(values) - 1} values for {len(variables)} variables")
+    voltages = {}
+    for (_, name, kind), value in zip(variables, values[1:]):
+        if kind == "voltage":
+            voltages[name[2:-1] if name.startswith("v(") else name] = float(value)
+    if not np.all(np.isfinite(list(voltages.values()))):
+        raise SimulationError(f"{path.name}: non-finite node voltage")
+    return voltages
