@@ -4,8 +4,7 @@ import numpy as np
 
 from dolmen import measure, spice
 from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, STEP_CAP, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, Corner,
-                          bench_buffers, bond_wire, code_sources, detector_controls, input_resistors, lo_drive,
-                          lo_held_low, preamble, supplies, sweep, top)
+                          bench_buffers, bond_wire, input_resistors, lo_drive, preamble, supplies, sweep, top)
 from dolmen.cosim import logic_block
 
 INDUCTANCE = 1.5e-9
@@ -13,14 +12,12 @@ START_OFFSET = 4
 CLOCK = 5e-9
 RESET_END = 7.5e-9
 # The testbench's sequencer raises CAL_EN four cycles after reset and ends the search 20 ns after
-# DONE, or 600 ns after CAL_EN when DONE has not risen, and raises RUN as it drops CAL_EN, so
-# the calibration transient stops before this time.
-CALIBRATION_END = 660e-9
+# DONE, or 600 ns after CAL_EN when DONE has not risen, so the LO can start at a fixed time.
+LO_START = 660e-9
 SETTLE = 30e-9
 PHASES = ("lo0", "lo90", "lo180", "lo270")
-CALIBRATION_COLUMNS = ["d0", "d1", "d2", "d3", "d4", "d5", "done", "run", "run_late", "cal_en"]
-TONE_COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "iref"] \
-    + [name for phase in PHASES for name in (phase, f"i{phase}")]
+COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "iref", "d0", "d1", "d2", "d3", "d4", "d5", "done", "run",
+           "cal_en"] + [name for phase in PHASES for name in (phase, f"i{phase}")]
 
 
 def tia_response(corner):
@@ -38,38 +35,30 @@ def tia_response(corner):
     return magnitude[0, 0], magnitude[2, 0]
 
 
-def calibration(corner, start_code):
-    """The search on the whole circuit, stopped a few ns after RUN rises."""
-    saved = "v(xfe.d0) v(xfe.d1) v(xfe.d2) v(xfe.d3) v(xfe.d4) v(xfe.d5) v(done_a) v(run_a) v(run_late) v(cal_en)"
-    tone = f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)"
-    # RUN reaches the stop through this RC, about 3.5 ns late, so that the code which CAL_EN's
-    # fall leaves after a time-out is on the bank's pins when the transient stops
-    delay = "rrun_late run_a run_late 100k\ncrun_late run_late 0 50f\n"
-    deck = preamble(corner, "* whole front end: calibration") + supplies() + bond_wire(INDUCTANCE) + lo_held_low() \
-        + f"bsp sp 0 v = {tone}\nbsn sn 0 v = -({tone})\n" + input_resistors() + top() + bench_buffers() \
-        + logic_block(start_code, clock=CLOCK, reset_end=RESET_END) + delay \
-        + f".tran 5p {CALIBRATION_END:g} 0 {STEP_CAP:g}\n" \
-        + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
-        + f"save {saved}\nstop when v(run_late) > {corner.vdd / 2:g}\nrun\n" \
-        + f"wrdata calibration.txt {saved}\n.endc\n.end\n"
-    spice.run(deck, corner.folder, "calibration")
-    return spice.read_columns(corner.folder / "calibration.txt", CALIBRATION_COLUMNS)
+def stimulus():
+    # the calibration tone until the LO starts, then the two tones
+    gate_cal = f"(time < {LO_START:g})"
+    gate_run = f"(time >= {LO_START:g})"
+    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*{gate_cal}"
+                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*(time-{LO_START:g}))*{gate_run}"
+                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*(time-{LO_START:g}))*{gate_run}")
+    return (f"bsp sp 0 v = {expression}\n"
+            f"bsn sn 0 v = -({expression})\n" + input_resistors())
 
 
-def tones(corner, code):
-    """The wanted tone and the third-harmonic tone with the LO running, bank at the code that the search left."""
-    saved = "v(inp) v(inn) v(outip) v(outin) i(vdd) i(vref) " + " ".join(f"v({phase}_src) i(v{phase})" for phase in PHASES)
-    expression = f"{TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*time) + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*time)"
-    # the same devices in the same order as in the calibration, for the same mismatch draw
-    deck = preamble(corner, "* whole front end: two tones after calibration") + supplies() + bond_wire(INDUCTANCE) \
-        + lo_drive(0) + code_sources(code) + detector_controls(False) \
-        + f"bsp sp 0 v = {expression}\nbsn sn 0 v = -({expression})\n" + input_resistors() \
-        + top() + bench_buffers(driven=False) \
-        + f".tran 5p {SETTLE + WINDOW + 1e-9:g} 0 {STEP_CAP:g}\n" \
+def transient(corner, start_code):
+    saved = ("v(inp) v(inn) v(outip) v(outin) i(vdd) i(vref) "
+             "v(xfe.d0) v(xfe.d1) v(xfe.d2) v(xfe.d3) v(xfe.d4) v(xfe.d5) v(done_a) v(run_a) v(cal_en) "
+             + " ".join(f"v({phase}_src) i(v{phase})" for phase in PHASES))
+    deck = preamble(corner, "* whole front end: calibration, then two tones") + supplies() \
+        + bond_wire(INDUCTANCE) + lo_drive(LO_START) + stimulus() + top() + bench_buffers() \
+        + logic_block(start_code, clock=CLOCK, reset_end=RESET_END) \
+        + f".tran 5p {LO_START + SETTLE + WINDOW + 1e-9:g} 0 {STEP_CAP:g}\n" \
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
-        + f"save {saved}\nrun\nwrdata tones.txt {saved}\n.endc\n.end\n"
-    spice.run(deck, corner.folder, "tones")
-    return spice.read_columns(corner.folder / "tones.txt", TONE_COLUMNS)
+        + f"save {saved}\nrun\n" \
+        + f"wrdata run.txt {saved}\n.endc\n.end\n"
+    spice.run(deck, corner.folder, "run")
+    return spice.read_columns(corner.folder / "run.txt", COLUMNS)
 
 
 def main():
@@ -80,21 +69,20 @@ def main():
     start_code = min(63, optimum + START_OFFSET)
     tia_wanted, tia_third = tia_response(corner)
 
-    time, column = calibration(corner, start_code)
+    time, column = transient(corner, start_code)
     half = corner.vdd / 2
     enabled = measure.first_rise(time, column["cal_en"], half)
     running = measure.first_rise(time, column["run"], half)
-    if column["run_late"][-1] < half:
-        raise measure.MeasurementError("the calibration transient ended before RUN rose")
+    if running > LO_START:
+        raise measure.MeasurementError("CAL_EN still high when the LO starts")
 
     # a search that never raises DONE is reported by cal_done and cal_time_ns, and the code
     # that it left is still measured
     done = column["done"][time < running].max() > half
     finished = measure.first_rise(time, column["done"], half) if done else running
+    start = LO_START + SETTLE
     code = measure.code_from_bits([column[f"d{bit}"][-1] for bit in range(6)], corner.vdd)
 
-    time, column = tones(corner, code)
-    start = SETTLE
     v_in = column["vinp"] - column["vinn"]
     v_out = column["voutip"] - column["voutin"]
     wanted_in = measure.tone(time, v_in, WANTED, start, WINDOW, points=32768)

@@ -33,19 +33,17 @@ def notch_sweep(folder, output):
 
 
 def calibration(folder, output):
-    time, column = spice.read_columns(folder / "calibration.txt", frontend.CALIBRATION_COLUMNS)
+    time, column = spice.read_columns(folder / "run.txt", frontend.COLUMNS)
     vdd = max(column["done"].max(), 1.0)
     code = sum((column[f"d{bit}"] > vdd / 2).astype(int) << bit for bit in range(6))
-    tone_time, tone = spice.read_columns(folder / "tones.txt", frontend.TONE_COLUMNS)
-    figure, axes = plt.subplots(2, 1, figsize=(5, 4), dpi=100)
+    figure, axes = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     axes[0].step(time * 1e9, code, where="post")
     axes[0].set_ylabel("bank code")
+    axes[0].axvline(frontend.LO_START * 1e9, color="grey", linewidth=0.8)
     axes[0].set_title(f"Calibration, then two tones ({folder.name}, schematic)", fontsize=9)
-    axes[1].plot(tone_time * 1e9, tone["voutip"] - tone["voutin"], linewidth=0.6)
-    axes[1].axvline(frontend.SETTLE * 1e9, color="grey", linewidth=0.8)
+    axes[1].plot(time * 1e9, column["voutip"] - column["voutin"], linewidth=0.6)
     axes[1].set_ylabel("I output, V")
-    axes[1].set_xlabel("time from the LO start, ns")
-    axes[0].set_xlabel("time, ns")
+    axes[1].set_xlabel("time, ns")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -55,5 +53,5 @@ def calibration(folder, output):
 if __name__ == "__main__":
     run = Path(sys.argv[1])
     notch_sweep(run, Path("doc/notch_sweep.png"))
-    if (run / "calibration.txt").exists():
+    if (run / "run.txt").exists():
         calibration(run, Path("doc/calibration.png"))
