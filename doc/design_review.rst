@@ -186,7 +186,7 @@ These findings came from a reading of the first circuit with short runs of its o
    * - DR20
      - The whole-circuit bench ran at 2.24 s per simulated nanosecond with its step capped at 5 ps.
      - high
-     - Trapezoidal integration at a 25 ps cap, and the direct operating-point attempt skipped. The tone window starts at a fixed time after the latest end of the search, because pausing the transient at DONE and resuming it failed (see the failure note on the paused transient).
+     - Trapezoidal integration at a 25 ps cap, and the direct operating-point attempt skipped. The tone window starts at a fixed time after the latest end of the search, because pausing the transient at DONE and resuming it failed (see the failure note on the paused transient). The 64-code sweeps start every code from code 0's operating point (see the failure note on the bench times).
      - the timed whole continuous-integration run. The comparison against a 5 ps cap is in the failure note on the step cap.
    * - DR21
      - At 1.2 nH and at LO 0.9 GHz a code moves the reading by only 5 to 8 %, so a 2 mV error on 60 mV lands two codes away in 1 to 6 % of searches.

@@ -81,6 +81,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 
 | Note | Failure |
 |---|---|
+| bench_time | Whole-circuit benches over their time budget |
 | calibration_whole_circuit | Calibration on the whole circuit |
 | paused_transient | Whole-circuit transient paused at DONE |
 | step_cap | Step cap of the whole-circuit transient |
