@@ -34,13 +34,14 @@ ain [cmp_a sc5_a sc4_a sc3_a sc2_a sc1_a sc0_a cal_en_a rst_n_a clk_a]
 
 * search logic, vectors most significant bit first
 alogic [cmp sc5 sc4 sc3 sc2 sc1 sc0 cal_en rst_n clk]
-+ [done strobe az preset sel int rst c5 c4 c3 c2 c1 c0] search
++ [clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0] search
 .model search d_cosim simulation="../../cosim/cal_cosim.so" delay=100p
 
 * outputs into the analog through the PDK's buffer
-aout [done strobe az preset sel int rst c5 c4 c3 c2 c1 c0]
-+ [done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
+aout [clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0]
++ [clamp_d done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p input_load=1f
+xb13 clamp_a clamp_d vdd vss sg13g2_buf_2
 xb12 done_a done_d vdd vss sg13g2_buf_2
 xb11 strobe_a strobe_d vdd vss sg13g2_buf_2
 xb10 az_a az_d vdd vss sg13g2_buf_2
@@ -81,6 +82,15 @@ meas tran cal_code find v(code) at=495n
 meas tran cal_done find v(done_a) at=495n
 echo "cal_code = $&cal_code"
 echo "cal_done_v = $&cal_done"
+
+* clamp pulses: the start, each evaluation and the end
+linearize v(clamp_a)
+let clamp_high = v(clamp_a) gt 0.6
+let previous = length(clamp_high) - 2
+let late = length(clamp_high) - 1
+let rising = clamp_high[1,$&late] - clamp_high[0,$&previous]
+let cal_clamp_pulses = mean(rising gt 0.5) * late
+echo "cal_clamp_pulses = $&cal_clamp_pulses"
 .endc
 
 .end

@@ -7,8 +7,9 @@
 //
 // | din bit | signal     |   | dout bit | signal     |
 // |---------|------------|---|----------|------------|
-// | 8       | cmp        |   | 14       | run        |
-// | 7..2    | start_code |   | 13       | cal_en     |
+// | 8       | cmp        |   | 15       | run        |
+// | 7..2    | start_code |   | 14       | cal_en     |
+// |         |            |   | 13       | clamp      |
 // | 1       | rst_n      |   | 12       | done       |
 // | 0       | clk        |   | 11       | strobe     |
 // |         |            |   | 10       | det_az     |
@@ -23,12 +24,12 @@ module frontend_cosim #(
     parameter int TIMEOUT    = 120
 ) (
     input  logic [8:0]  din,
-    output logic [14:0] dout
+    output logic [15:0] dout
 );
 
   logic       clk, rst_n;
   logic [5:0] code;
-  logic       det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
+  logic       clamp, det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
   logic       cal_en, run;
   logic [7:0] wait_count;
   logic [7:0] done_count;
@@ -47,6 +48,7 @@ module frontend_cosim #(
       .start_code(din[7:2]),
       .cmp       (din[8]),
       .code      (code),
+      .clamp     (clamp),
       .det_rst   (det_rst),
       .det_int   (det_int),
       .det_sel   (det_sel),
@@ -77,6 +79,6 @@ module frontend_cosim #(
     end
   end
 
-  assign dout = {run, cal_en, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
+  assign dout = {run, cal_en, clamp, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
 
 endmodule

@@ -3,6 +3,7 @@
 //
 // | din bit | signal     |   | dout bit | signal     |
 // |---------|------------|---|----------|------------|
+// |         |            |   | 13       | clamp      |
 // | 9       | cmp        |   | 12       | done       |
 // | 8..3    | start_code |   | 11       | strobe     |
 // | 2       | cal_en     |   | 10       | det_az     |
@@ -16,11 +17,11 @@
 // wrapper keeps exactly one input vector and one output vector.
 module cal_cosim (
     input  logic [9:0]  din,
-    output logic [12:0] dout
+    output logic [13:0] dout
 );
 
   logic [5:0] code;
-  logic       det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
+  logic       clamp, det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
 
   cal_search search (
       .clk       (din[0]),
@@ -29,6 +30,7 @@ module cal_cosim (
       .start_code(din[8:3]),
       .cmp       (din[9]),
       .code      (code),
+      .clamp     (clamp),
       .det_rst   (det_rst),
       .det_int   (det_int),
       .det_sel   (det_sel),
@@ -38,6 +40,6 @@ module cal_cosim (
       .done      (done)
   );
 
-  assign dout = {done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
+  assign dout = {clamp, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
 
 endmodule

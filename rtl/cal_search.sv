@@ -8,6 +8,7 @@ module cal_search #(
     input  logic [5:0] start_code,
     input  logic       cmp,
     output logic [5:0] code,
+    output logic       clamp,
     output logic       det_rst,
     output logic       det_int,
     output logic       det_sel,
@@ -24,6 +25,7 @@ module cal_search #(
     RANGE_INT,
     RANGE_STROBE,
     APPLY,
+    SETTLE,
     INTEGRATE,
     COMPARE,
     FINISHED
@@ -55,7 +57,8 @@ module cal_search #(
   logic       use_code_q;
   logic       have_best;
   logic       strobe_early, strobe_late;
-  logic       rst_whole, rst_apply, rst_late;
+  logic       rst_whole, rst_settle, rst_late;
+  logic       load_code, load_q, clamp_q, settle_q, settle_late;
 
   logic armed;
   logic load_start;
@@ -115,7 +118,9 @@ module cal_search #(
         end
       end
 
-      APPLY: begin
+      APPLY: state_next = SETTLE;
+
+      SETTLE: begin
         state_next = INTEGRATE;
         count_next = 4'd1;
       end
@@ -209,7 +214,7 @@ module cal_search #(
       det_preset   <= 1'b0;
       det_int      <= 1'b0;
       rst_whole    <= 1'b0;
-      rst_apply    <= 1'b0;
+      rst_settle   <= 1'b0;
       strobe_early <= 1'b0;
       done         <= 1'b0;
       use_code_q   <= 1'b0;
@@ -218,7 +223,7 @@ module cal_search #(
       det_preset   <= (state_next == AUTOZERO && !az_last) || state_next == PRESET;
       det_int      <= state_next == RANGE_INT || state_next == INTEGRATE;
       rst_whole    <= state_next == PRESET;
-      rst_apply    <= state_next == APPLY;
+      rst_settle   <= state_next == SETTLE;
       strobe_early <= state_next == RANGE_STROBE || state_next == COMPARE;
       done         <= state_next == FINISHED;
       if (load_start) use_code_q <= 1'b1;
@@ -227,22 +232,43 @@ module cal_search #(
 
   // The latch fires half a cycle into the strobe cycle, on voltages that have
   // been frozen since the integration stopped, and releases at the end of it.
-  // DET_SEL flips on the edge that starts APPLY, so that cycle's reset waits
-  // for the falling edge too, to keep a late DET_SEL from resetting the
-  // capacitor that has just become the held one. Each gate combines flip-flops
-  // on opposite edges, so its output is clean.
+  // The trial's reset keeps to the second half of the settle cycle, where the
+  // detector has always seen it. Each gate combines flip-flops on opposite
+  // edges, so its output is clean.
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) begin
       strobe_late <= 1'b0;
       rst_late    <= 1'b0;
+      settle_late <= 1'b0;
     end else begin
       strobe_late <= strobe_early;
-      rst_late    <= rst_apply;
+      rst_late    <= rst_settle;
+      settle_late <= settle_q;
     end
   end
 
   assign strobe  = strobe_early & strobe_late;
-  assign det_rst = rst_whole | (rst_apply & rst_late);
+  assign det_rst = rst_whole | (rst_settle & rst_late);
+
+  // The finger gates take about 3.4 ns at slow to settle after a carry, and the
+  // charge they inject lifts the midpoints for about 0.2 us unless it is drained.
+  // The clamp is therefore held from the edge that loads a code to the middle of
+  // the next cycle, and it opens half a cycle before DET_INT rises.
+  assign load_code = state_next == APPLY || (state_next == FINISHED && state != FINISHED) || load_start;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      load_q   <= 1'b0;
+      clamp_q  <= 1'b0;
+      settle_q <= 1'b0;
+    end else begin
+      load_q   <= load_code;
+      clamp_q  <= load_code | load_q;
+      settle_q <= load_q;
+    end
+  end
+
+  assign clamp = clamp_q & ~settle_late;
 
   // best code, kept through CAL_EN low
   always_ff @(posedge clk or negedge rst_n) begin

@@ -9,6 +9,8 @@ COSIM = ROOT / "build" / "cosim"
 OPTIMUM = 20
 CLOCK_NS = 5
 DONE_DELAY = 4
+# one as the search applies START, one for each of the seven trials from START = 24, one as DONE rises
+CLAMP_PULSES = 9
 
 
 def run_deck(deck, folder):
@@ -36,6 +38,7 @@ def test_cosim_search_finds_optimum():
     assert (COSIM / "cal_cosim.so").is_file()
     assert round(figure(log, "cal_code")) == OPTIMUM
     assert figure(log, "cal_done_v") > 0.6
+    assert round(figure(log, "cal_clamp_pulses")) == CLAMP_PULSES
 
 
 def test_sequencer_ends_calibration_after_done():
@@ -46,3 +49,5 @@ def test_sequencer_ends_calibration_after_done():
     assert abs(figure(log, "seq_cal_fall_to_run_ns")) < 0.5
     assert figure(log, "seq_run_end_v") > 0.6
     assert figure(log, "seq_done_end_v") < 0.6
+    assert round(figure(log, "seq_clamp_pulses")) == CLAMP_PULSES
+    assert figure(log, "seq_clamp_before_int") == 0

@@ -34,15 +34,16 @@ ain [cmp_a sc5_a sc4_a sc3_a sc2_a sc1_a sc0_a rst_n_a clk_a]
 
 * sequencer and search logic, vectors most significant bit first
 alogic [cmp sc5 sc4 sc3 sc2 sc1 sc0 rst_n clk]
-+ [run cal_en done strobe az preset sel int rst c5 c4 c3 c2 c1 c0] sequencer
++ [run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0] sequencer
 .model sequencer d_cosim simulation="../../cosim/frontend_cosim.so" delay=100p
 
 * outputs into the analog through the PDK's buffer
-aout [run cal_en done strobe az preset sel int rst c5 c4 c3 c2 c1 c0]
-+ [run_d cal_en_d done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
+aout [run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0]
++ [run_d cal_en_d clamp_d done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p input_load=1f
-xb14 run_a run_d vdd vss sg13g2_buf_2
-xb13 cal_en_a cal_en_d vdd vss sg13g2_buf_2
+xb15 run_a run_d vdd vss sg13g2_buf_2
+xb14 cal_en_a cal_en_d vdd vss sg13g2_buf_2
+xb13 clamp_a clamp_d vdd vss sg13g2_buf_2
 xb12 done_a done_d vdd vss sg13g2_buf_2
 xb11 strobe_a strobe_d vdd vss sg13g2_buf_2
 xb10 az_a az_d vdd vss sg13g2_buf_2
@@ -94,6 +95,21 @@ echo "seq_run_after_done_ns = $&run_after_done_ns"
 echo "seq_cal_fall_to_run_ns = $&cal_fall_to_run_ns"
 echo "seq_done_end_v = $&seq_done_end"
 echo "seq_run_end_v = $&seq_run_end"
+
+* clamp pulses, and CLAMP two nanoseconds before each moment that DINT is high
+linearize v(clamp_a) v(int_a)
+let clamp_high = v(clamp_a) gt 0.6
+let int_high = v(int_a) gt 0.6
+let points = length(clamp_high)
+let shift = floor(2n / (time[1] - time[0]))
+let early = points - 1 - shift
+let previous = points - 2
+let late = points - 1
+let rising = clamp_high[1,$&late] - clamp_high[0,$&previous]
+let seq_clamp_pulses = mean(rising gt 0.5) * late
+let seq_clamp_before_int = vecmax(clamp_high[0,$&early] * int_high[$&shift,$&late])
+echo "seq_clamp_pulses = $&seq_clamp_pulses"
+echo "seq_clamp_before_int = $&seq_clamp_before_int"
 .endc
 
 .end

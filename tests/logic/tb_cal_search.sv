@@ -14,7 +14,7 @@ module tb_cal_search;
   logic [5:0] start_code = 6'd0;
   logic       cmp = 1'b0;
   wire  [5:0] code;
-  wire        det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
+  wire        clamp, det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
 
   cal_search dut (
       .clk(clk),
@@ -23,6 +23,7 @@ module tb_cal_search;
       .start_code(start_code),
       .cmp(cmp),
       .code(code),
+      .clamp(clamp),
       .det_rst(det_rst),
       .det_int(det_int),
       .det_sel(det_sel),
@@ -81,6 +82,50 @@ module tb_cal_search;
       $display("FAIL det_sel changed while det_rst was high (t=%0t)", $time);
     end
 
+  // the bank is clamped over every code change and open a half cycle before any integration
+  realtime clamp_rise = 0;
+  realtime clamp_fall = -1000;
+  logic [5:0] code_before = 6'd0;
+  bit         running_before = 1'b0;
+  int         clamps = 0;
+
+  always @(posedge clamp) begin
+    clamp_rise = $realtime;
+    clamps++;
+  end
+
+  always @(negedge clamp) begin
+    clamp_fall = $realtime;
+    if (rst_n && cal_en && clamp_fall - clamp_rise != 3 * HALF_PERIOD) begin
+      failed++;
+      $display("FAIL clamp high for %0.2f ns (t=%0t)", clamp_fall - clamp_rise, $time);
+    end
+  end
+
+  always @(posedge det_int)
+    if (clamp || $realtime - clamp_fall < HALF_PERIOD) begin
+      failed++;
+      $display("FAIL det_int rose %0.2f ns after the clamp opened (t=%0t)", $realtime - clamp_fall, $time);
+    end
+
+  always @(posedge det_rst) begin
+    #0.01;
+    if (clamp) begin
+      failed++;
+      $display("FAIL det_rst and clamp high together (t=%0t)", $time);
+    end
+  end
+
+  always @(posedge clk) begin
+    #0.1;
+    if (running_before && rst_n && cal_en && code != code_before && !clamp) begin
+      failed++;
+      $display("FAIL code %0d to %0d without the clamp (t=%0t)", code_before, code, $time);
+    end
+    code_before    = code;
+    running_before = rst_n && cal_en;
+  end
+
   // observer of the sequence
   int  best_seen = 0;
   int  evaluations = 0;
@@ -92,7 +137,7 @@ module tb_cal_search;
   bit  sel_due = 1'b0;
 
   always @(posedge clk) begin
-    if ((^{code, det_rst, det_int, det_sel, det_preset, det_az, strobe, done}) === 1'bx) unknowns++;
+    if ((^{code, clamp, det_rst, det_int, det_sel, det_preset, det_az, strobe, done}) === 1'bx) unknowns++;
     if (det_preset || det_az) begin
       evaluating = 1'b0;
       trials.delete();
@@ -165,7 +210,7 @@ module tb_cal_search;
   endtask
 
   function automatic bit quiet();
-    return !det_rst && !det_int && !det_sel && !det_preset && !det_az && !strobe && !done;
+    return !clamp && !det_rst && !det_int && !det_sel && !det_preset && !det_az && !strobe && !done;
   endfunction
 
   function automatic bit near_optimum();
@@ -193,7 +238,7 @@ module tb_cal_search;
     for (n = 0; n < MAX_CYCLES && !(evaluations == evaluation && det_int); n++) tick();
   endtask
 
-  logic [12:0] frozen;
+  logic [13:0] frozen;
   int          timed_windows[2] = '{1, 8};
   int          cycles;
   int          j;
@@ -246,12 +291,16 @@ module tb_cal_search;
       optimum = 20;
       gain = VRNG / (timed_windows[j] + 0.5) / response(24);
       start_code = 6'd24;
+      clamps = 0;
       cal_en = 1'b1;
       for (cycles = 0; cycles < MAX_CYCLES && !done; cycles++) tick();
+      tick();
+      tick();
       $display("calibration from START = optimum + 4 with N = %0d: %0d cycles, %0.0f ns",
                timed_windows[j], cycles, cycles * 2 * HALF_PERIOD);
       finish_check($sformatf("timed, window %0d", timed_windows[j]));
       check(trials.size() == 7, $sformatf("timed, window %0d: seven evaluations", timed_windows[j]));
+      check(clamps == 9, $sformatf("timed, window %0d: clamped at START, at each trial and at the end", timed_windows[j]));
       check(cycles * 2 * HALF_PERIOD <= 600.0, $sformatf("timed, window %0d: within 600 ns", timed_windows[j]));
     end
 
@@ -307,8 +356,8 @@ module tb_cal_search;
     gain = 0.1;
     cal_en = 1'b1;
     advance_to_integration(3);
-    frozen = {done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
-    #200 check(frozen == {done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code},
+    frozen = {clamp, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
+    #200 check(frozen == {clamp, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code},
                "clock stopped in an integration: outputs hold");
     run_to_done();
     finish_check("clock stopped in an integration");
