@@ -1,11 +1,12 @@
 bank carries, codes 31 to 32 and 15 to 16 and back, with the midpoint clamp
 * every bit toggles on the 31 to 32 step; each finger gate must settle inside one 5 ns cycle.
-* CLAMP is high for the apply cycle, as the buffered DET_RST, then the bank is read over the next
-* cycle: a 50 mV tone at 3 GHz on A (about the BWN swing with the calibration tone), B held.
+* CLAMP is high from the edge that applies the code to the middle of the settle cycle, as cal_search
+* drives it, and the bank is read over the first integration cycle, which starts one cycle after the
+* settle cycle starts: a 50 mV tone at 3 GHz on A (about the BWN swing with the calibration tone), B held.
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param low=31 up=1 clampon=1 probe=50m tedge=1n tcycle=5n
+.param low=31 up=1 clampon=1 probe=50m tedge=1n tcycle=5n tclamp={1.5*tcycle}
 .param before={up > 0.5 ? low : low+1}
 .param after={up > 0.5 ? low+1 : low}
 
@@ -29,7 +30,7 @@ vc2 c2 0 pwl 0 {vdd*(floor(before/4)-2*floor(before/8))} {tedge-15p} {vdd*(floor
 vc3 c3 0 pwl 0 {vdd*(floor(before/8)-2*floor(before/16))} {tedge-15p} {vdd*(floor(before/8)-2*floor(before/16))} {tedge+15p} {vdd*(floor(after/8)-2*floor(after/16))}
 vc4 c4 0 pwl 0 {vdd*(floor(before/16)-2*floor(before/32))} {tedge-15p} {vdd*(floor(before/16)-2*floor(before/32))} {tedge+15p} {vdd*(floor(after/16)-2*floor(after/32))}
 vc5 c5 0 pwl 0 {vdd*(floor(before/32)-2*floor(before/64))} {tedge-15p} {vdd*(floor(before/32)-2*floor(before/64))} {tedge+15p} {vdd*(floor(after/32)-2*floor(after/64))}
-vcl cl 0 pwl 0 0 {tedge-15p} 0 {tedge+15p} {clampon*vdd} {tedge+tcycle-15p} {clampon*vdd} {tedge+tcycle+15p} 0
+vcl cl 0 pwl 0 0 {tedge-15p} 0 {tedge+15p} {clampon*vdd} {tedge+tclamp-15p} {clampon*vdd} {tedge+tclamp+15p} 0
 vr0 r0 0 {vdd*(floor(after/1)-2*floor(after/2))}
 vr1 r1 0 {vdd*(floor(after/2)-2*floor(after/4))}
 vr2 r2 0 {vdd*(floor(after/4)-2*floor(after/8))}
@@ -86,12 +87,12 @@ foreach dir 1 0
   destroy all
 end
 
-* reading window, the cycle after the apply cycle, 15 periods of the probe
+* reading window, the first integration cycle, 15 periods of the probe
 * The carried bank is read against the same code applied with the same clamp pulse but no step
 * (ref), and the clamp's own release against no clamp at all (free).
 save v(a) i(va) i(var) i(vaf) v(xbank.ma0) v(xref.ma0) v(xbank.mb0) v(xref.mb0) v(xbank.ma1) v(xref.ma1) v(xbank.mb1) v(xref.mb1) v(xbank.ma2) v(xref.ma2) v(xbank.mb2) v(xref.mb2) v(xbank.ma3) v(xref.ma3) v(xbank.mb3) v(xref.mb3) v(xbank.ma4) v(xref.ma4) v(xbank.mb4) v(xref.mb4) v(xbank.ma5) v(xref.ma5) v(xbank.mb5) v(xref.mb5)
 alterparam probe = 50m
-let t1 = tedge + tcycle
+let t1 = tedge + 2*tcycle
 let t2 = t1 + tcycle
 let worst_c = 0
 let worst_r = 0
@@ -102,7 +103,7 @@ foreach carry 31 15
     alterparam low = $carry
     alterparam up = $dir
     reset
-    tran 2p 11n 0 2p
+    tran 2p 16n 0 2p
     linearize v(a) i(va) i(var) i(vaf) v(xbank.ma0) v(xref.ma0) v(xbank.mb0) v(xref.mb0) v(xbank.ma1) v(xref.ma1) v(xbank.mb1) v(xref.mb1) v(xbank.ma2) v(xref.ma2) v(xbank.mb2) v(xref.mb2) v(xbank.ma3) v(xref.ma3) v(xbank.mb3) v(xref.mb3) v(xbank.ma4) v(xref.ma4) v(xbank.mb4) v(xref.mb4) v(xbank.ma5) v(xref.ma5) v(xbank.mb5) v(xref.mb5)
     let inwin = (time ge t1) and (time lt t2)
     let share = mean(inwin)
@@ -174,7 +175,7 @@ alterparam low = 31
 alterparam up = 1
 alterparam clampon = 0
 reset
-tran 2p 11n 0 2p
+tran 2p 16n 0 2p
 linearize v(a) i(va) i(var) i(vaf) v(xbank.ma0) v(xref.ma0) v(xbank.mb0) v(xref.mb0) v(xbank.ma1) v(xref.ma1) v(xbank.mb1) v(xref.mb1) v(xbank.ma2) v(xref.ma2) v(xbank.mb2) v(xref.mb2) v(xbank.ma3) v(xref.ma3) v(xbank.mb3) v(xref.mb3) v(xbank.ma4) v(xref.ma4) v(xbank.mb4) v(xref.mb4) v(xbank.ma5) v(xref.ma5) v(xbank.mb5) v(xref.mb5)
     let inwin = (time ge t1) and (time lt t2)
     let share = mean(inwin)

@@ -18,7 +18,7 @@ MAX_WINDOW = 8
 AZ_CYCLES = 3
 STEP = "10p"
 MAX_STEP = "25p"
-CONTROLS = ("drst", "dint", "dsel", "dpreset", "daz", "dstrobe")
+CONTROLS = ("clamp", "drst", "dint", "dsel", "dpreset", "daz", "dstrobe")
 DETECTOR = "xfe.xdetector"
 
 
@@ -90,7 +90,9 @@ class Schedule:
 
     def evaluate(self, name, code, capacitor, window, middle=False):
         select = int(capacitor == "b")
-        self.add(code=code, drst=1, dsel=select, apply=1)
+        # the bank is clamped from the code change to the middle of the settle cycle, the trial reset after that
+        self.add(code=code, dsel=select, clamp=1)
+        self.add(code=code, clamp=1, drst=1, dsel=select, settle=1)
         start = len(self.cycles)
         for _ in range(window):
             self.add(code=code, dint=1, dsel=select)
@@ -109,12 +111,12 @@ class Schedule:
         points = [(0.0, self.level(pin, 0))]
         for index in range(len(self.cycles) + 1):
             edge = index * CYCLE + SETTLE
-            # cal_search also holds the apply cycle's reset to its second half, because DSEL moves at its start
-            second_half = pin == "dstrobe" or (pin == "drst" and index < len(self.cycles)
-                                               and self.cycles[index].get("apply"))
-            if second_half:
+            settle = index < len(self.cycles) and self.cycles[index].get("settle")
+            if pin == "dstrobe" or (pin == "drst" and settle):
                 high = self.level(pin, index) if index < len(self.cycles) else 0
                 changes = [(edge, 0), (index * CYCLE + CYCLE / 2 + SETTLE, high)]
+            elif pin == "clamp" and settle:
+                changes = [(edge, self.level(pin, index)), (index * CYCLE + CYCLE / 2 + SETTLE, 0)]
             else:
                 changes = [(edge, self.level(pin, index) if index < len(self.cycles) else self.level(pin, index - 1))]
             for time, level in changes:

@@ -1,7 +1,7 @@
 * dolmen-trap front end, top level
 
 .subckt dolmen_trap VDD VSS INP INN BWP BWN LO0 LO90 LO180 LO270 IREF
-+ OUTIP OUTIN OUTQP OUTQN CAL_EN C0 C1 C2 C3 C4 C5 DRST DINT DSEL DPRESET DAZ DSTROBE CMP
++ OUTIP OUTIN OUTQP OUTQN CAL_EN C0 C1 C2 C3 C4 C5 CLAMP DRST DINT DSEL DPRESET DAZ DSTROBE CMP
 
 * logic inputs, one kit buffer each
 xbuf_en en CAL_EN VDD VSS sg13g2_buf_2
@@ -11,6 +11,7 @@ xbuf_c2 d2 C2 VDD VSS sg13g2_buf_2
 xbuf_c3 d3 C3 VDD VSS sg13g2_buf_2
 xbuf_c4 d4 C4 VDD VSS sg13g2_buf_2
 xbuf_c5 d5 C5 VDD VSS sg13g2_buf_2
+xbuf_clamp bank_clamp CLAMP VDD VSS sg13g2_buf_2
 xbuf_rst det_rst DRST VDD VSS sg13g2_buf_2
 xbuf_int det_int DINT VDD VSS sg13g2_buf_2
 xbuf_sel det_sel DSEL VDD VSS sg13g2_buf_2
@@ -21,7 +22,7 @@ xbuf_strobe strobe DSTROBE VDD VSS sg13g2_buf_2
 * signal path
 xbias VDD VSS IREF VDD ib_lnta ib_ota_i ib_ota_q ib_det vcm vmid vrng bias
 xlnta VDD VSS INP INN outp outn BWP xn ib_lnta vmid lnta
-xbank VDD VSS BWN xn d0 d1 d2 d3 d4 d5 det_rst capbank
+xbank VDD VSS BWN xn d0 d1 d2 d3 d4 d5 bank_clamp capbank
 xmixer VSS outp outn LO0 LO90 LO180 LO270 bip bin bqp bqn vcm mixer
 xtia_i VDD VSS bip bin OUTIP OUTIN vcm ib_ota_i tia
 xtia_q VDD VSS bqp bqn OUTQP OUTQN vcm ib_ota_q tia
@@ -61,6 +62,7 @@ xw_d2 d2 VSS cparasitic c=10f
 xw_d3 d3 VSS cparasitic c=10f
 xw_d4 d4 VSS cparasitic c=10f
 xw_d5 d5 VSS cparasitic c=10f
+xw_clamp bank_clamp VSS cparasitic c=10f
 xw_det_rst det_rst VSS cparasitic c=10f
 xw_det_int det_int VSS cparasitic c=10f
 xw_det_sel det_sel VSS cparasitic c=10f

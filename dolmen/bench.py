@@ -96,7 +96,7 @@ def lo_held_low():
     return "\n".join(lines) + "\n"
 
 
-def top(codes="c0 c1 c2 c3 c4 c5", control="drst dint dsel dpreset daz dstrobe", cmp="cmp"):
+def top(codes="c0 c1 c2 c3 c4 c5", control="clamp drst dint dsel dpreset daz dstrobe", cmp="cmp"):
     return (f"xfe vdd 0 inp inn bwp bwn lo0 lo90 lo180 lo270 iref outip outin outqp outqn cal_en "
             f"{codes} {control} {cmp} dolmen_trap\n"
             "cl_ip outip 0 1p\ncl_in outin 0 1p\ncl_qp outqp 0 1p\ncl_qn outqn 0 1p\n")
@@ -126,7 +126,7 @@ def input_resistors():
 
 def detector_controls(enabled):
     return f"vcal_en cal_en 0 {'{vdd}' if enabled else 0}\n" + \
-        "".join(f"v{pin} {pin} 0 0\n" for pin in ("drst", "dint", "dsel", "dpreset", "daz", "dstrobe"))
+        "".join(f"v{pin} {pin} 0 0\n" for pin in ("clamp", "drst", "dint", "dsel", "dpreset", "daz", "dstrobe"))
 
 
 def sweep(corner, inductance, name="sweep"):

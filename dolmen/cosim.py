@@ -1,8 +1,8 @@
 from dolmen.bench import ROOT, bit_sources
 
 SEQUENCER = ROOT / "build/cosim/frontend_cosim.so"
-OUTPUTS = "run cal_en done strobe az preset sel int rst c5 c4 c3 c2 c1 c0"
-PINS = "run_d cal_en done_d dstrobe daz dpreset dsel dint drst c5 c4 c3 c2 c1 c0"
+OUTPUTS = "run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0"
+PINS = "run_d cal_en clamp done_d dstrobe daz dpreset dsel dint drst c5 c4 c3 c2 c1 c0"
 
 
 def logic_block(start_code, clock, reset_end):
