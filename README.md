@@ -45,7 +45,8 @@ In the slow run the search measured START (29), lost at 30, won at 28, lost at 2
 | OUTIP, OUTIN, OUTQP, OUTQN | out | baseband outputs of the I and Q TIAs |
 | CAL_EN | in | calibration enable, powers the detector |
 | C0 to C5 | in | bank code from cal_search, switch on at 1 |
-| DRST, DINT, DSEL, DPRESET, DAZ, DSTROBE | in | detector and latch controls from cal_search; DRST also clamps the bank's switch midpoints |
+| CLAMP | in | from cal_search, holds the bank's switch midpoints at VSS while high; low during normal operation |
+| DRST, DINT, DSEL, DPRESET, DAZ, DSTROBE | in | detector and latch controls from cal_search |
 | CMP | out | latch result to cal_search, 1 when V_A is below V_B |
 
 Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 150 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search and its timing are described in doc/calibration_logic.md, the detector in doc/detector.md and the latch in doc/latch.md.

@@ -1,6 +1,6 @@
 # Calibration logic
 
-cal_search steps the notch bank to the code of least detected third-harmonic output. It runs from a 200 MHz clock while CAL_EN is high, drives the detector's controls and the latch strobe, and reads the latch result on CMP. The detector integrates each reading on one of two equal capacitors, C_A and C_B, and the capacitor that holds the best reading so far is left alone while the next trial is integrated on the other. The clock must run while CAL_EN is high.
+cal_search steps the notch bank to the code of least detected third-harmonic output. It runs from a 200 MHz clock while CAL_EN is high, drives the detector's controls, the bank's midpoint clamp and the latch strobe, and reads the latch result on CMP. The detector integrates each reading on one of two equal capacitors, C_A and C_B, and the capacitor that holds the best reading so far is left alone while the next trial is integrated on the other. The clock must run while CAL_EN is high.
 
 ## Ports
 
@@ -12,6 +12,7 @@ cal_search steps the notch bank to the code of least detected third-harmonic out
 | start_code[5:0] | in | START, the first code measured |
 | cmp | in | latch result, 1 when V_A was below V_B at the strobe |
 | code[5:0] | out | bank code |
+| clamp | out | clamps the bank's switch midpoints to VSS while the code changes |
 | det_rst | out | resets the selected capacitor |
 | det_int | out | integrates the detector current on the selected capacitor |
 | det_sel | out | selects C_A (0) or C_B (1) |
@@ -38,15 +39,16 @@ CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles 
 | auto-zero | AZ_CYCLES | det_az, and det_preset in all but the last cycle | the detector stores its error current and C_B is loaded with VRNG; the squarer's gates are held at their bias while both are high, so the cell samples once more with the gates free |
 | preset | 1 | det_preset, det_rst | C_B is loaded with VRNG again, C_A is reset, nothing integrates |
 | ranging count | 2 a count | det_int, then strobe | START is integrated one more cycle on C_A and compared with VRNG |
-| evaluation | N + 2 | see below | one code is read and compared with the held reading |
+| evaluation | N + 3 | see below | one code is read and compared with the held reading |
 
-Ranging stops at the first count that passes VRNG or after eight counts. The window N is the last count that stayed below VRNG, at least 1 and at most 8. Every evaluation then takes N + 2 cycles.
+Ranging stops at the first count that passes VRNG or after eight counts. The window N is the last count that stayed below VRNG, at least 1 and at most 8. Every evaluation then takes N + 3 cycles.
 
 | Cycle | Outputs high | Action |
 |---|---|---|
-| 1 (apply) | det_rst, second half only | the trial code is applied and the trial's capacitor is reset |
-| 2 to N + 1 | det_int | integration on the trial's capacitor |
-| N + 2 (compare) | strobe, second half only | the latch compares V_A and V_B, frozen since the integration stopped |
+| 1 (apply) | clamp | the trial code is applied while the bank's midpoints are held at VSS |
+| 2 (settle) | clamp in the first half, det_rst in the second half | the clamps open and the trial's capacitor is reset |
+| 3 to N + 2 | det_int | integration on the trial's capacitor |
+| N + 3 (compare) | strobe, second half only | the latch compares V_A and V_B, frozen since the integration stopped |
 
 CMP is sampled at the clock edge that ends the compare cycle, and that edge already starts the next evaluation. When the trial wins, its capacitor becomes the held one and det_sel flips at that edge, so the next trial goes to the other capacitor and nothing is copied. When it loses, det_sel stays. The first evaluation measures START on C_A and always holds it.
 
@@ -56,16 +58,18 @@ The search steps up from START while each code beats the held one. If the first 
 
 STROBE is the AND of a control registered on the rising edge and its copy on the falling edge, so it is high only in the second half of its cycle. The latch thus fires 2.5 ns after the integration stopped and has released before the next apply cycle.
 
-det_sel changes on the edge that starts an apply cycle, so the reset of that cycle is gated the same way and rises only at the falling edge. A reset that rose with the clock could reach the capacitor that has just become the held one for as long as det_sel lags det_rst through the pin buffers, and a few tens of picoseconds of reset would move a held reading by several millivolts. The detector therefore has 2.5 ns to reset the trial's capacitor. In the preset cycle det_sel does not change and det_rst is high for the whole cycle.
+CLAMP rises on every edge that loads a new code into the bank and falls at the middle of the following cycle, 7.5 ns later. The bank's finger gates take up to 3.4 ns at slow to settle after a carry, and the charge they inject onto the midpoints would otherwise drain through the bias resistors with a time constant near 0.2 us. A clamp that opened at the middle of the apply cycle let the gates inject after it had opened, and one that opened with DET_INT left the first integration cycle reading a partly clamped bank. CLAMP falls 2.5 ns before DET_INT rises, which leaves the clamps' gate resistors time to turn them off. CLAMP is also raised when a search loads START (at the start of the auto-zero) and when it returns the best code at DONE, so the bank settles there too. It is the AND of a rising-edge register and the inverse of a falling-edge one, so it is free of glitches.
+
+The trial's reset is gated to the second half of the settle cycle, so the detector sees the same reset as it did before the settle cycle was added, and det_sel, which changes at the start of the apply cycle, has had 7.5 ns to reach the detector. In the preset cycle det_sel does not change and det_rst is high for the whole cycle.
 
 ## Calibration time
 
-A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1). With the synchroniser, warm-up and auto-zero (23 cycles), the preset (1), the ranging (2 min(N + 1, 8) cycles) and the evaluations, it takes 24 + 2 min(N + 1, 8) + 7 (N + 2) cycles from the rise of CAL_EN to DONE.
+A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1). With the synchroniser, warm-up and auto-zero (23 cycles), the preset (1), the ranging (2 min(N + 1, 8) cycles) and the evaluations, it takes 24 + 2 min(N + 1, 8) + 7 (N + 3) cycles from the rise of CAL_EN to DONE.
 
 | N | Cycles | Time at 200 MHz |
 |---|---|---|
-| 1 | 49 | 245 ns |
-| 8 | 110 | 550 ns |
+| 1 | 56 | 280 ns |
+| 8 | 117 | 585 ns |
 
 Both counts are printed by the directed testbench (`python3 -m pytest -q tests/test_logic.py`, or Icarus on tests/logic/tb_cal_search.sv), which also checks the 600 ns limit of the specification's calibration row.
 
@@ -77,7 +81,7 @@ While RST_N is low CODE follows START_CODE, and it keeps following it until the 
 
 ## Code register
 
-While a search runs, CODE comes from one register (code_q) that is loaded on the clock edge that starts each apply cycle, so all six bits change on one edge. The earlier logic selected the trial or the best code with a multiplexer behind separate registers, and at the 31 to 32 carry the bits reached the bank with different delays, which showed as a sub-nanosecond glitch on CODE one cycle before the integration started. The multiplexer that returns the best code now switches only when a search starts or when CAL_EN falls. The six pin buffers of the top level still have their own delays and loads, so the bank can see a short mix of two codes at the start of the apply cycle. That skew is absorbed by the apply cycle, since the integration starts only one cycle later.
+While a search runs, CODE comes from one register (code_q) that is loaded on the clock edge that starts each apply cycle, so all six bits change on one edge. The earlier logic selected the trial or the best code with a multiplexer behind separate registers, and at the 31 to 32 carry the bits reached the bank with different delays, which showed as a sub-nanosecond glitch on CODE one cycle before the integration started. The multiplexer that returns the best code now switches only when a search starts or when CAL_EN falls. The six pin buffers of the top level still have their own delays and loads, so the bank can see a short mix of two codes at the start of the apply cycle. That skew falls inside the clamp pulse, and the integration starts two cycles later.
 
 ## Cosimulation
 
@@ -85,6 +89,7 @@ In ngspice the logic runs through d_cosim inside cal_cosim, which has one input 
 
 | din bit | Signal | dout bit | Signal |
 |---|---|---|---|
+| | | 13 | clamp |
 | 9 | cmp | 12 | done |
 | 8 to 3 | start_code | 11 | strobe |
 | 2 | cal_en | 10 | det_az |
@@ -94,17 +99,17 @@ In ngspice the logic runs through d_cosim inside cal_cosim, which has one input 
 | | | 6 | det_rst |
 | | | 5 to 0 | code |
 
-The whole-circuit testbench uses a second wrapper, benches/frontend_cosim.sv (build/cosim/frontend_cosim.so), which contains cal_search and its own sequencer. It raises CAL_EN CAL_START cycles after reset (parameter, 4) and drops it exactly DONE_DELAY cycles (parameter, 4) after DONE rises, and it raises RUN on that same edge. The testbench gates the LO and the tones with RUN, so the tone window starts at a fixed delay after DONE. Note that DONE falls with CAL_EN, so the testbench reads the end of the calibration from RUN. `sequenced_logic_block` in dolmen/cosim.py writes its deck lines.
+The whole-circuit testbench uses a second wrapper, benches/frontend_cosim.sv (build/cosim/frontend_cosim.so), which contains cal_search and its own sequencer. It raises CAL_EN CAL_START cycles after reset (parameter, 4) and drops it exactly DONE_DELAY cycles (parameter, 4) after DONE rises, and it raises RUN on that same edge. A search that has not raised DONE TIMEOUT cycles (parameter, 120, which is 600 ns) after CAL_EN rose is ended the same way. The testbench starts the LO and the tones at a fixed time and reads RUN to check that the search ended before it. Note that DONE falls with CAL_EN, so the testbench reads the end of the calibration from RUN. `sequenced_logic_block` in dolmen/cosim.py writes its deck lines.
 
 | din bit | Signal | dout bit | Signal |
 |---|---|---|---|
-| 8 | cmp | 14 | run |
-| 7 to 2 | start_code | 13 | cal_en |
-| 1 | rst_n | 12 | done |
-| 0 | clk | 11 to 0 | as bits 11 to 0 of cal_cosim |
+| 8 | cmp | 15 | run |
+| 7 to 2 | start_code | 14 | cal_en |
+| 1 | rst_n | 13 to 0 | as bits 13 to 0 of cal_cosim |
+| 0 | clk | | |
 
 ## Verification
 
-tests/logic/tb_cal_search.sv is a directed testbench with a detector model of two capacitors. The selected one integrates while det_int is high and resets on det_rst, det_preset loads the other with VRNG, and the comparator reads V_A < V_B at the strobe. The testbench covers searches from either side of the optimum, every window length from 1 to 8, the calibration time at N = 1 and N = 8, START at 0 and 63 and optima at the ends of the bank, CAL_EN pulsed low in every cycle of a search, the clock stopped during an integration, the clock stopped as CAL_EN falls (after a search and in the middle of one), and reset. It checks the window against the ranging of START, that det_sel flips after every win and never while det_rst is high, and it counts unknown outputs at every clock edge. tests/test_logic.py runs it in Icarus.
+tests/logic/tb_cal_search.sv is a directed testbench with a detector model of two capacitors. The selected one integrates while det_int is high and resets on det_rst, det_preset loads the other with VRNG, and the comparator reads V_A < V_B at the strobe. The testbench covers searches from either side of the optimum, every window length from 1 to 8, the calibration time at N = 1 and N = 8, START at 0 and 63 and optima at the ends of the bank, CAL_EN pulsed low in every cycle of a search, the clock stopped during an integration, the clock stopped as CAL_EN falls (after a search and in the middle of one), and reset. It checks the window against the ranging of START, that det_sel flips after every win and never while det_rst is high, that clamp is high for exactly 7.5 ns over every code change of a search (nine pulses in a search from START = optimum + 4), never with det_rst and never later than 2.5 ns before det_int rises, and it counts unknown outputs at every clock edge. tests/test_logic.py runs it in Icarus.
 
-tests/test_cosim.py runs benches/cosim_check.sp, where cal_cosim drives a behavioural stand-in for the detector and latch, and checks that it ends at the optimum with DONE high. It also runs tests/cases/frontend_cosim_check.sp with the same stand-in around frontend_cosim, and checks the final code, that RUN rises 20 ns (four cycles) after DONE and that CAL_EN falls on the same edge.
+tests/test_cosim.py runs benches/cosim_check.sp, where cal_cosim drives a behavioural stand-in for the detector and latch, and checks that it ends at the optimum with DONE high. It also runs tests/cases/frontend_cosim_check.sp with the same stand-in around frontend_cosim, and checks the final code, that RUN rises 20 ns (four cycles) after DONE and that CAL_EN falls on the same edge. Both cases count nine CLAMP pulses through the pin buffers, and the second also checks that CLAMP was low 2 ns before every moment at which DINT is high.

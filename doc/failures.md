@@ -52,6 +52,8 @@ Each failure met in the design has a note of its own in this folder, with the ca
 |---|---|
 | bank_buffer | Bank bit buffer slower than its finger resistors |
 | bank_clamp_release | Bank clamp released as the reading starts |
+| clamp_half_cycle | Bank clamp opened at the middle of the apply cycle |
+| clamp_pin_name | Clamp pin buffer shorted by its own net name |
 | carry_bench_probe | Carry bench disturbed by its own 3 GHz probe |
 
 ## OTA and TIA
