@@ -2,4 +2,13 @@
 
 Without a clamp, the carry bench at slow (`signoff sim signoff/frontend.toml carry --corner slow`) shows bit 5's midpoints still lifted over the cycle after the step from 31 to 32 (`carry_unclamped_ma5_mv`), and the bank's resistance at 3 GHz off by about 15 % from the settled bank. The clamps now hold every midpoint at VSS while CLAMP is high, so the midpoints are within 3 mV of a settled bank and the resistance within 0.9 % over the next cycle.
 
-CLAMP is the buffered DET_RST, which falls at the same clock edge at which DET_INT rises. The clamps take a few hundred picoseconds to open after that edge, and while they conduct the bank's midpoints are grounded and the branch is no longer a series LC. Over the first reading cycle the bank's resistance therefore differs by 29 % to 73 % at slow, and by up to 112 % at fast, from that of a bank that was never clamped (`carry_release_r_error_pct`). The carry rows compare against a bank given the same clamp pulse, so they measure the carry alone. The release is the same for every code in the bank, but it is not known yet how much of it the detector's comparison cancels. Either the clamp must open before the cycle ends (a pulse timed inside the bank from a replica of a finger gate) or DET_INT must rise a fraction of a cycle after DET_RST falls. The failure is open and stands in the open-items list.
+CLAMP is the buffered DET_RST, which falls at the same clock edge at which DET_INT rises. The clamps take a few hundred picoseconds to open after that edge, and while they conduct the bank's midpoints are grounded and the branch is no longer a series LC. Over the first reading cycle the bank's resistance therefore differs by 29 % to 73 % at slow, and by up to 112 % at fast, from that of a bank that was never clamped (`carry_release_r_error_pct`). The carry rows compare against a bank given the same clamp pulse, so they measure the carry alone. The release is the same for every code in the bank, but how much of it the detector's comparison cancels was never measured.
+
+Fix: the clamp has a pin of its own (CLAMP), driven by cal_search and buffered by the kit's sg13g2_buf_2 like every other control, and DET_RST no longer reaches the bank. Each evaluation gains a settle cycle between the apply cycle and the integration. CLAMP rises on the edge that applies the code and falls at the middle of the settle cycle, 7.5 ns later, and the trial's capacitor is reset in the second half of the settle cycle, as before. The clamps thus open 2.5 ns before DET_INT rises, after the finger gates have settled (3.4 ns at slow). Opening them at the middle of the apply cycle instead was tried first and failed the carry row (see the failure note on the bank clamp opened at the middle of the apply cycle). The carry bench now applies the same pulse and reads the bank over the first integration cycle.
+
+| Corner | Release, carry_release_r_error_pct | Carry, carry_r_error_pct | Midpoints against a settled bank, carry_midpoint_mv |
+|---|---|---|---|
+| slow | 0.48 % (72.7 % before) | 0.076 % (0.86 % before) | 0.41 mV |
+| fast | 0.11 % | 0.011 % | 0.18 mV |
+
+Both rows come from `signoff sim signoff/frontend.toml carry --corner slow` and `--corner fast` on the schematic, and the slow figures before the fix from the same command on the previous timing. tt and slow_cold were not run with the new timing. The evaluation now takes N + 3 cycles, and a search from START = optimum + 4 at N = 8 takes 117 cycles (585 ns) in the directed testbench, within the 600 ns of the specification's calibration row.
