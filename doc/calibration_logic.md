@@ -36,7 +36,7 @@ CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles 
 
 | Phase | Cycles | Outputs high | Action |
 |---|---|---|---|
-| auto-zero | AZ_CYCLES | det_az, and det_preset in all but the last cycle | the detector stores its error current and C_B is loaded with VRNG; the squarer's gates are held at their bias while both are high, so the cell samples once more with the gates free |
+| auto-zero | AZ_CYCLES | det_az, det_preset in all but the last cycle, clamp in the first one and a half | the detector stores its error current and C_B is loaded with VRNG; the squarer's gates are held at their bias while both are high, so the cell samples once more with the gates free |
 | preset | 1 | det_preset, det_rst | C_B is loaded with VRNG again, C_A is reset, nothing integrates |
 | ranging count | 2 a count | det_int, then strobe | START is integrated one more cycle on C_A and compared with VRNG |
 | evaluation | N + 3 | see below | one code is read and compared with the held reading |
@@ -58,7 +58,7 @@ The search steps up from START while each code beats the held one. If the first 
 
 STROBE is the AND of a control registered on the rising edge and its copy on the falling edge, so it is high only in the second half of its cycle. The latch thus fires 2.5 ns after the integration stopped and has released before the next apply cycle.
 
-CLAMP rises on every edge that loads a new code into the bank and falls at the middle of the following cycle, 7.5 ns later. The bank's finger gates take up to 3.4 ns at slow to settle after a carry, and the charge they inject onto the midpoints would otherwise drain through the bias resistors with a time constant near 0.2 us. A clamp that opened at the middle of the apply cycle let the gates inject after it had opened, and one that opened with DET_INT left the first integration cycle reading a partly clamped bank. CLAMP falls 2.5 ns before DET_INT rises, which leaves the clamps' gate resistors time to turn them off. CLAMP is also raised when a search loads START (at the start of the auto-zero) and when it returns the best code at DONE, so the bank settles there too. It is the AND of a rising-edge register and the inverse of a falling-edge one, so it is free of glitches.
+CLAMP rises on every edge that loads a new code into the bank and falls at the middle of the following cycle, 7.5 ns later. The bank's finger gates take 3.4 ns at slow and 3.0 ns at fast to come within 5 % of their level after a carry, and the charge they inject onto the midpoints would otherwise drain through the bias resistors with a time constant near 0.2 us. A clamp that opened at the middle of the apply cycle let the gates inject after it had opened, and one that opened with DET_INT left the first integration cycle reading a partly clamped bank. CLAMP falls 2.5 ns before DET_INT rises, which leaves the clamps' gate resistors time to turn them off. CLAMP is also raised when a search loads START (at the start of the auto-zero) and when it returns the best code at DONE, so the bank settles there too. It is the AND of a rising-edge register and the inverse of a falling-edge one, so it is free of glitches.
 
 The trial's reset is gated to the second half of the settle cycle, so the detector sees the same reset as it did before the settle cycle was added, and det_sel, which changes at the start of the apply cycle, has had 7.5 ns to reach the detector. In the preset cycle det_sel does not change and det_rst is high for the whole cycle.
 
