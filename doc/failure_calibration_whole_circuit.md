@@ -20,3 +20,8 @@ Ranging still reads 549, 625, 645 and 651 mV, so the window is the longest and t
 Case: with the detector rebuilt around C_A and C_B, the auto-zero and the bank's midpoint clamp, the whole CI run on commit 05494ad (frontend at every corner) left code 29 on the swept optimum at tt, 31 against 32 at fast, 27 against 25 at slow_cold and 28 against 25 at slow, where the search measured START (29), lost at 30, won at 28 and lost at 27. DONE rose 260 to 400 ns after CAL_EN.
 Cause: not settled. The detector's comparison noise estimate is 12.9 % of the optimum's reading at slow, which no transient shows, but the transient's own readings near the optimum also place the code two below the optimum under it in detlatch at slow and tt; the clamp's release at the start of each reading and the preamplifier's common mode are the candidates (see doc/detector.md and the failure note on the clamp release).
 Fix: open.
+
+## Attempt 5: clamp opened before the integration
+Case: with the bank's clamp on a pin of its own, high from the code change to the middle of a new settle cycle so that it opens 2.5 ns before DET_INT (see the failure note on the bank clamp released as the reading starts), frontend at slow (`signoff sim signoff/frontend.toml frontend --corner slow`) made the same decisions as in attempt 4 and left code 28 against 25. DONE rose 420.1 ns after CAL_EN at N = 8.
+Cause: not settled. detlatch at slow, with the clamp and with CLAMP held low, makes the same two wrong decisions with 1 to 4 mV of the right sign before the strobe, and reads the code one below the optimum lower than the optimum in both. The clamp pulse adds 55 to 57 mV to every reading.
+Fix: open.
