@@ -23,5 +23,5 @@ Fix: open.
 
 ## Attempt 5: clamp opened before the integration
 Case: with the bank's clamp on a pin of its own, high from the code change to the middle of a new settle cycle so that it opens 2.5 ns before DET_INT (see the failure note on the bank clamp released as the reading starts), frontend at slow (`signoff sim signoff/frontend.toml frontend --corner slow`) made the same decisions as in attempt 4 and left code 28 against 25. DONE rose 420.1 ns after CAL_EN at N = 8.
-Cause: not settled. detlatch at slow, with the clamp and with CLAMP held low, makes the same two wrong decisions with 1 to 4 mV of the right sign before the strobe, and reads the code one below the optimum lower than the optimum in both. The clamp pulse adds 55 to 57 mV to every reading.
+Cause: not settled. detlatch at slow, with the clamp and with CLAMP held low, makes the same two wrong decisions with 1 to 4 mV of the right sign before the strobe, and reads the code one below the optimum lower than the optimum in both. The clamp pulse adds 54.9 to 57.0 mV to every reading.
 Fix: open.
