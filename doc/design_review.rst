@@ -176,12 +176,12 @@ These findings came from a reading of the first circuit with short runs of its o
    * - DR18
      - After the 31 to 32 carry, bit 5's switch lifts its midpoints about 0.1 V for about 0.2 us, so the trial's reading moves by more than a code.
      - high
-     - NMOS clamps hold every bit's midpoints at VSS while DRST is high, in the apply cycle.
-     - carry (row bank_carry_resistance) and detlatch (row detector_carry). The clamp's release as the reading starts stands in the open-items list.
+     - NMOS clamps hold every bit's midpoints at VSS while CLAMP is high. cal_search raises CLAMP at every code change and drops it in the middle of a settle cycle, 2.5 ns before DET_INT rises, so each evaluation takes N + 3 cycles (see the failure note on the half-cycle clamp).
+     - carry (rows bank_carry_resistance and bank_carry_capacitance, read over the first integration cycle) and detlatch (row detector_carry).
    * - DR19
      - A 16-cycle window made the calibration 885 ns long.
      - high
-     - Windows of 1 to 8 cycles; 110 cycles (550 ns) from CAL_EN to DONE at N = 8 from START = optimum + 4.
+     - Windows of 1 to 8 cycles; 117 cycles (585 ns) from CAL_EN to DONE at N = 8 from START = optimum + 4, with the settle cycle of DR18 in every evaluation.
      - the directed logic test (both counts) and frontend at every corner (row calibration_time, at most 600 ns).
    * - DR20
      - The whole-circuit bench ran at 2.24 s per simulated nanosecond with its step capped at 5 ps.

@@ -8,8 +8,8 @@ dolmen-trap is a SAW-less receiver front end for IHP SG13G2 at 1.08 to 1.32 V an
           BWP │      └─ capbank ◄─ CODE[5:0]
       bond wire ╎          │
           BWN ─────────────┘
-                             └─► detector ─VINT,VHOLD─► strongarm ─CMP─► cal_search
- IREF ─► bias ─► every block       cal_search drives CODE, DET_RST, DET_INT, DET_HOLD, DET_PRESET, STROBE
+                             └─► detector ─VA,VB─► strongarm ─CMP─► cal_search
+ IREF ─► bias ─► every block       cal_search drives CODE, CLAMP, DET_RST, DET_INT, DET_SEL, DET_PRESET, DET_AZ, STROBE
 ```
 
 ## Results

@@ -71,6 +71,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 |---|---|
 | layout_cascode_coupling | Cascode drain and source wiring coupled in the drawn LNTA |
 | layout_extblock | Resistors without EXTBlock in Magic's GDS |
+| extracted_core_time | Whole circuit too slow on the extracted core |
 
 ## Logic and cosimulation
 
