@@ -2,4 +2,6 @@
 
 Case: the noise estimate of detlatch at slow came to about 14.5 mV per reading, 6.9 % of the optimum's reading for a comparison, against 1.3 %. The .noise breakdown at 10 MHz put more than half of it in the tail bias chain of the preamplifier (MTB, MPT, MPB, MBN, MB and the bias cell's mirrors). Noise on the tail gate changes the second stage's tail current, which moves the common mode of AP and AN. The squarer gates float between auto-zeroes and follow that common mode through their coupling capacitors, while the replica gates do not, so the squarer current follows it with the whole quad's transconductance.
 
-Not mended. Filtering the tail gate cannot reach the 1 nV/rtHz that this path needs in the 1 to 30 MHz band without a microsecond time constant. A squarer whose output does not depend on its input common mode (a Gilbert quad with both inputs on the signal), or a replica whose gates see the same common mode without loading the outputs differentially, is the next step.
+Filtering the tail gate cannot reach the 1 nV/rtHz that this path needs in the 1 to 30 MHz band without a microsecond time constant, and a tail bias still settling after the 100 ns warm-up would drift the readings in the same way.
+
+Fix: the replica gates GR now take the same common mode as GP and GN. Each output drives GR through its own 10 kohm rppd and a capacitor equal to the squarer's coupling capacitor, and GR carries the gate load of GP and GN together (four units, two gate switches and twice the wire load), so the two ratios match and the differential signal cancels on GR. The auto-zero samples GR with GP and GN as before. Two further failures met on the way have notes of their own (replica coupling load, mirror gain). The noise estimate at slow fell from 15.96 mV to the figure in the detector's Results, from `signoff sim signoff/frontend.toml detlatch --corner slow`.

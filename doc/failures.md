@@ -15,8 +15,10 @@ Each failure met in the design has a note of its own in this folder, with the ca
 | detector_common_mode_noise | Preamplifier common-mode noise on the floating squarer gates |
 | detector_dump_node | Dump node loaded the cascode bias |
 | detector_fold_conductance | Signal current lost in the fold |
+| detector_mirror_gain | Replica tracking left a tenth of the common-mode noise |
 | detector_ground_net | Detector net named GND shorted the bias ladder |
 | detector_preamp_gain | One preamplifier stage was not enough |
+| detector_replica_coupling_load | Replica coupling loaded the second stage |
 | detector_reset_cold | Reset switch too weak at slow and cold |
 | detector_reset_history | First evaluation after an idle period read high |
 | detector_steered_fraction | Steering a larger share of the mirror did not raise the signal |
@@ -30,6 +32,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 | Note | Failure |
 |---|---|
 | latch_hysteresis | Set-reset latch load gave the StrongARM a memory |
+| latch_input_common_mode | Latch does not decide at the readings' common mode |
 | latch_kick | Latch kick read as a decision |
 | latch_offset | Latch offset above its budget with the expected input pair |
 | latch_sampling_gate | Latch testbench's sampling gates did not settle at slow_cold |
