@@ -6,11 +6,13 @@ The detector squares the differential 3 f_LO voltage at the LNTA output and inte
 
 The preamplifier has two tailed NMOS stages with rppd loads, each with cascodes that keep the Miller load off its inputs. The first stage is AC-coupled to the LNTA output through 384 fF and biased from VBA through 5 kohm. VBA is the gate of a replica of the input devices standing on 2.3 kohm, so each tail sees about 0.23 V. The tails reject the 3 f_LO common mode that the bank's parasitics make. The second stage is AC-coupled to the first in the same way, and it drives the squarer through 200 fF.
 
-The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing. The replica quad has four identical units on GR. Both quads drain through NMOS cascodes with the same gate bias, so their drain voltages match. The squarer current is mirrored by a PMOS mirror, cascoded by MPC, into the fold node XF. XF also receives 20 uA from MPP and loses the replica current and the current of the auto-zero cell MK, which has its own cascode. The difference leaves XF through one of three PMOS steering cascodes, into C_A, into C_B or into the dump. Every device that carries standing current at XF is cascoded, because the steering device carries only a few microamperes and its source impedance is tens of kilohm (see the failure note on the fold's conductance).
+The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing, and it also follows the common mode of the floating gates with the whole quad's transconductance. The replica quad has four identical units on GR, which takes the same common mode. Each second-stage output drives GR through its own 10 kohm rppd (RSP, RSN) and a capacitor equal to the squarer's coupling capacitor, and GR carries the load of GP and GN together (four units, two gate switches and twice the wire load). The two coupling ratios therefore match, and the differential signal cancels on GR. GR is a virtual ground for the differential signal, so without the resistors each output would carry the whole replica capacitor at 3 GHz (see the failure note on the replica coupling load).
+
+Both quads drain through NMOS cascodes with the same gate bias, so their drain voltages match. The squarer current is mirrored by a PMOS mirror into the fold node XF. MPC cascodes the mirror output, and MPCS, with the same gate, holds the diode's drain at the output's level. The replica current is taken at XF directly, so the mirror's incremental gain must be one for a common-mode step to cancel (see the failure note on the mirror gain). XF also receives 20 uA from MPP and loses the replica current and the current of the auto-zero cell MK, which has its own cascode. The difference leaves XF through one of three PMOS steering cascodes, into C_A, into C_B or into the dump. Every device that carries standing current at XF is cascoded, because the steering device carries only a few microamperes and its source impedance is tens of kilohm (see the failure note on the fold's conductance).
 
 ## Auto-zero
 
-The squarer and replica gates are AC-coupled, so their DC level is sampled. While DET_AZ and DET_PRESET are both high, switches tie GP, GN and GR to VBS, the gate of a diode that is one squarer unit fed with 20 uA. At the same time the first stage's commutating cascodes send half of each input device's current to each output, so the tone leaves no differential signal while the output common mode stays where it will be during the search. The auto-zero cell MK sinks whatever the fold delivers beyond the 1.3 uA that MD0 takes from the dump, because its gate is tied to the dump node through a transmission gate. cal_search drops DET_PRESET one cycle before DET_AZ, so the gates float first and the cell stores the current that the floating gates give. The cell's gate is released about 3 ns after DET_AZ falls (an RC delay), and the commutating cascodes follow it. The 1.3 uA left on the steering device keeps it conducting. It integrates equally in every window, so it adds the same offset to both capacitors.
+The squarer and replica gates are AC-coupled, so their DC level is sampled. While DET_AZ and DET_PRESET are both high, switches tie GP, GN and GR to VBS (GR through two, so that its charge step matches theirs), the gate of a diode that is one squarer unit fed with 20 uA. At the same time the first stage's commutating cascodes send half of each input device's current to each output, so the tone leaves no differential signal while the output common mode stays where it will be during the search. The auto-zero cell MK sinks whatever the fold delivers beyond the 1.3 uA that MD0 takes from the dump, because its gate is tied to the dump node through a transmission gate. cal_search drops DET_PRESET one cycle before DET_AZ, so the gates float first and the cell stores the current that the floating gates give. The cell's gate is released about 3 ns after DET_AZ falls (an RC delay), and the commutating cascodes follow it. The 1.3 uA left on the steering device keeps it conducting. It integrates equally in every window, so it adds the same offset to both capacitors.
 
 The cell stores the squarer's and replica's mismatch once per search on its 0.3 pF gate capacitor. What it leaves, the gate switches' charge and the sampled kT/C, is the same for both capacitors during the search.
 
@@ -46,40 +48,57 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 
 | Figure | Target | slow | tt |
 |---|---|---|---|
-| swept_optimum (start_code) | | 26 (30) | 29 (33) |
+| swept_optimum (start_code) | | 25 (29) | 29 (33) |
 | n_window | 1 to 8 | 8 | 2 |
-| preamp_gain | at least 2 | 3.60 | 5.61 |
-| reading_start_mv | below VRNG | 259.5 | 363.2 |
-| reading_opt_mv | at least 150 | 175.5 | 283.3 |
-| reading_p2_mv, reading_p1_mv | | 230.9, 189.6 | 372.5, 298.0 |
-| reading_m1_mv, reading_m2_mv | | 163.2, 164.5 | 258.9, 257.7 |
-| linearity_pct | within 2 | 3.80 | 5.84 |
-| noise_estimate_mv | | 15.96 | 9.93 |
-| comparison_noise_pct | at most 1.3 | 12.86 | 4.95 |
+| preamp_gain | at least 2 | 3.83 | 5.48 |
+| reading_start_mv | below VRNG | 394.0 | 434.0 |
+| reading_opt_mv | at least 150 | 321.5 | 389.1 |
+| reading_p2_mv, reading_p1_mv | | 375.9, 346.6 | 446.1, 413.4 |
+| reading_m1_mv, reading_m2_mv | | 318.7, 330.9 | 381.4, 373.0 |
+| linearity_pct | within 2 | -8.48 | -16.66 |
+| signal_opt_mv | | 172.4 | 61.0 |
+| noise_squarer_mv, noise_mixed_mv | | 2.27, 0.36 | 1.42, 0.17 |
+| noise_estimate_mv | | 2.30 | 1.43 |
+| comparison_noise_pct | at most 1.3 | 1.01 | 0.52 |
 | decision_errors | 0 | 2 | 2 |
-| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -53.4, -55.2 | -48.6, -85.6 |
-| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | -11.3, -10.2 | -21.8, -10.9 |
-| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.58 | 2.76 |
-| carry_32_pct, carry_16_pct | within 1 | 28.4, 245.6 | 28.6, 14.7 |
-| det_ma | | 1.66 | 2.21 |
-| integrator_pf (C_A with the latch and wiring) | | 0.61 | 0.56 |
+| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -50.5, -56.9 | -49.9, -37.7 |
+| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 6.47, 4.08 | -20.2, -18.6 |
+| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -1.72 | -9.09 |
+| carry_32_pct, carry_16_pct | within 1 | 36.9, 208.7 | 12.2, 3.9 |
+| det_ma | | 1.65 | 2.29 |
+| integrator_pf (C_A with the latch and wiring) | | 0.72 | 0.67 |
 
-The dv figures are V_A - V_B just before the strobe of the trial. The noise split at slow is 15.95 mV from the current into the capacitor and 0.39 mV from preamplifier noise mixed down by the tone (0.42 mV at tt). slow_cold and fast were not run. Two of the 20 mismatch samples at slow were run (`signoff sim -j 1 --samples 2 signoff/frontend.toml detlatch --corner slow`). Both had the same two wrong decisions as the nominal run. The optimum read 1.9 mV and 125.4 mV, START 35.1 mV and 160.2 mV, and preamp_gain was 3.77 and 2.91, so the reading's offset after auto-zero, and the gain, vary far more than the nominal figures suggest. In the first sample the auto-zero cell has most likely run out of range, since the 20 uA source at the fold sets the most negative error it can take.
+The dv figures are V_A - V_B just before the strobe of the trial. slow_cold and fast were not run, and no mismatch sample was run with this circuit.
+
+The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the slow run above, repeated with a per-device summary at 10 MHz. The preamplifier's tail bias, which gave most of the noise before the replica followed the common mode, is now 2 % of it.
+
+| Contributor at 10 MHz, slow | pA/rtHz | Share of the variance |
+|---|---|---|
+| RSP and RSN (replica coupling resistors) | 7.42 | 41 % |
+| squarer mirror MPD, MPO | 5.12 | 19 % |
+| bias chain (MB, MBN, MPB, bias cell), about half of it through MPP | 4.95 | 18 % |
+| squarer and replica units | 4.56 | 15 % |
+| MPP | 1.88 | 3 % |
+| tail bias MTB, MPT | 1.59 | 2 % |
+| auto-zero cell MK | 1.35 | 1 % |
+| total | 11.63 | |
 
 ## Noise estimate
 
-ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 2 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted.
+ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 2 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted. GR floats between auto-zeroes as GP and GN do, so its hold through 1 Gohm stands for the same floating node and the method did not change when the replica's DC hold was replaced by the coupling. The breakdown shows noise from RSP and RSN, so the rppd resistors are counted.
 
 Noise near 3 GHz at the squarer gates beats with the tone into the reading, and .noise at the operating point cannot show that. For a square law, the rms of that term over a window T is 2 sqrt(S_g / T) / a_g times the signal part of the reading, with S_g the differential noise density at the gates near 3 GHz (from a second .noise) and a_g the tone's differential amplitude at the gates (the .ac gain at the optimum times the sweep's LNTA output). The signal part of the optimum's reading is found from START's and the optimum's readings against their detected power in the sweep. The estimate is the root sum of squares of the two terms, and comparison_noise_pct is sqrt(2) times the estimate over the optimum's reading.
 
 ## Limits
 
-Every detector row except the preamplifier's gain and the reading is missed at slow and tt.
+The preamplifier's gain, the reading and the noise rows are met at slow and tt. The linearity, decision and carry rows are missed at both.
 
-The noise estimate is about ten times its budget at slow. The .noise breakdown puts most of it in the preamplifier's tail bias, which moves the common mode of the second stage's outputs. The squarer gates float between auto-zeroes and follow that common mode, while the replica gates do not (see the failure note on common-mode noise). This is a flaw of the topology, not of its sizes.
+The noise row compares the estimate with the optimum's whole reading, which also holds the current that keeps the steering device on and the excess of the first cycles described below. Against the part of the reading that grows with detected power (signal_opt_mv, 172 mV at slow) the comparison noise at slow is 1.9 %. That part is derived from two readings and the sweep, and at tt it came out at 61 mV of 389 mV, so it is a rough figure. The largest remaining contributor is the thermal noise of RSP and RSN, which reaches GR at about half its value and is not shared with the squarer gates. A smaller resistor lowers it but loads the outputs at 3 GHz, and 5 kohm gave about the same noise relative to the squared gain in the noise deck, 2 kohm more.
 
-The readings two codes below the optimum are lower than the optimum's at both corners, so the two decisions on that side are wrong. The evaluations change the code every N + 2 cycles, and the bank's switch midpoints take about 0.2 us to settle. The carry runs show how far that moves a reading (28 % and 246 % at slow), which is the likely cause, so the decisions and the linearity check cannot be judged until the bank's midpoint clamp is in the top level. The transient also follows the .ac sweep only to within a few percent of the LNTA's output with trapezoidal integration at a 25 ps cap (see the failure note on gear damping).
+At slow the latch does not decide at the readings' levels. CMP stayed high after differences of +6.5 mV and +4.1 mV, the two decisions that need it low, and after +19.8 mV, and it was low after -7.2 mV, so it followed none of the small differences (see the failure note on the latch's input common mode). At tt the readings of the code two below the optimum are lower than the optimum's, so the two decisions on that side are wrong in the readings themselves.
 
-START gains about 32 mV a cycle at slow and 180 mV a cycle at tt (window 8 against 2), and more is expected at slow_cold and fast, where START may pass VRNG within one cycle.
+In every evaluation the first cycles integrate more than the rest, by about 42 mV and 19 mV at slow and 110 mV and 33 mV at tt over steady increments of 32 mV and 118 mV a cycle. A transient of the detector alone at slow, driven from an ideal source at the optimum's swing with no bank, shows no such excess, only a first cycle 8 mV to 12 mV short. The excess matches the bank's clamp, which grounds the midpoints while it opens at the start of the window (see the failure note on the bank clamp release), and it sets linearity_pct (-8.5 % and -16.7 %) and most likely the wrong readings at tt. Note that the linearity figure reads the half-window point while the steering device still conducts, so its channel charge is counted there and not in the full reading.
 
-One run of detlatch takes about 13 minutes of one core at slow, against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.
+START reads 394 mV at slow in eight cycles, against VRNG at 468 mV, since the preamplifier's gain rose with the longer loads. The twice-window reading reaches about 0.59 V at slow, at the edge of the steering cascodes' range, although its last cycles show no loss yet. At fast and slow_cold, which were not run, ranging may pick a shorter window.
+
+One run of detlatch takes about 17 minutes of one core at slow, against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.

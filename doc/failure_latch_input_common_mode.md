@@ -1,7 +1,7 @@
 # Latch does not decide at the readings' common mode
 
-Case: in detlatch at slow (`signoff sim signoff/frontend.toml detlatch --corner slow`), CMP stayed high through every strobe of the calibration transient except the last, although V_A - V_B before the strobe was +14.5 mV for code 26 and +5.6 mV and +3.7 mV for the two decisions that need CMP low. It fell only when the twice-window reading put V_A 189 mV above V_B. The record of the earlier detector shows the same, so the two decision errors on the side below the optimum cannot come from the readings alone.
+Case: in detlatch at slow (`signoff sim signoff/frontend.toml detlatch --corner slow`), with V_A and V_B near 0.33 V before the strobes, CMP stayed high after V_A - V_B of +6.5 mV and +4.1 mV, the two decisions that need it low, and after +19.8 mV for code 26, and it was low after -7.2 mV. With the detector before the replica change, on the same logic and bank, the readings sat near 0.22 V and CMP stayed high through every strobe, even with V_A 162 mV above V_B, while the same two decisions saw +5.8 mV and +3.5 mV. The two decision errors on the side below the optimum at slow therefore come from the latch, not from the readings.
 
-Cause: the capacitors are reset to VSS and the readings compared near the optimum lie between about 0.16 V and 0.28 V at slow. The StrongARM has an NMOS input pair (64 um / 1 um), and its own testbench holds the inputs at VDD/2. A latch-alone transient at slow, with the inputs 10 mV apart in alternating directions each cycle, toggled CMP at a common mode of 0.32 V and above, toggled only partly at 0.30 V, and never toggled at 0.27 V and below.
+Cause: the capacitors are reset to VSS, so the readings compared near the optimum lie between about 0.2 V and 0.4 V at slow. The StrongARM has an NMOS input pair (64 um / 1 um), and its own testbench holds the inputs at VDD/2. A latch-alone transient at slow, driven from ideal sources 10 mV apart in alternating directions each cycle, toggled CMP at a common mode of 0.32 V and above, only partly at 0.30 V, and never at 0.27 V and below. In place, on floating capacitors and with smaller differences, it already failed near 0.33 V.
 
 Not mended. The integrator's range (reset at VSS, VRNG at 13/30 of VDD, steering cascodes saturated up to about 0.6 V) leaves no room to lift the readings into the latch's range, so the latch needs inputs that work near VSS (a PMOS input pair) or a testbench at the detector's levels.
