@@ -55,7 +55,7 @@ def sweep(corner, guess):
                   "wrdata sweep.txt mag(v(xfe.outp)-v(xfe.outn)) "
                   f"mag(v({DETECTOR}.ap)-v({DETECTOR}.an)) mag(v({DETECTOR}.gp)-v({DETECTOR}.gn))",
                   "destroy all"]
-    deck = preamble(corner, "* sweep: LNTA, bond wire, bank and detector over the codes") + guess + static_deck(0) \
+    deck = preamble(corner, "* sweep: LNTA, bond wire, bank and detector over the codes", guess) + static_deck(0) \
         + ".control\nset num_threads=1\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
     (corner.folder / "sweep.txt").unlink(missing_ok=True)
     log = spice.run(deck, corner.folder, "sweep")
@@ -133,10 +133,10 @@ def pins():
     return list(CONTROLS) + [f"c{bit}" for bit in range(6)]
 
 
-def transient_preamble(corner, title):
+def transient_preamble(corner, title, guess):
     # gear damps the bond wire's resonance at this step and moves the notch by about two codes against .ac,
     # while trapezoidal integration follows .ac within a few percent
-    return preamble(corner, title).replace("method=gear", "method=trap")
+    return preamble(corner, title, guess).replace("method=gear", "method=trap")
 
 
 def transient_deck(corner, guess, schedules, saved, name):
@@ -152,7 +152,7 @@ def transient_deck(corner, guess, schedules, saved, name):
     if len(schedules) == 1:
         lines += [f"tran {STEP} {stop:.6g} 0 {MAX_STEP}", "let window = %d" % next(iter(schedules)),
                   'echo "n_window = $&window"', "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {saved}"]
-        return transient_preamble(corner, f"* {name}: detector and latch in place") + guess + body \
+        return transient_preamble(corner, f"* {name}: detector and latch in place", guess) + body \
             + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     lines += [f"stop when time = {first.ranging_end * CYCLE:.6g}", f"tran {STEP} {stop:.6g} 0 {MAX_STEP}"]
     # the window: the last ranging count that still reads below VRNG, at least one
@@ -170,7 +170,7 @@ def transient_deck(corner, guess, schedules, saved, name):
                   for pin in pins()]
         lines.append("end")
     lines += ["resume", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {saved}"]
-    return transient_preamble(corner, f"* {name}: detector and latch in place, calibration sequence") + guess + body \
+    return transient_preamble(corner, f"* {name}: detector and latch in place, calibration sequence", guess) + body \
         + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
@@ -302,7 +302,7 @@ def noise(corner, window, gate_gain, lnta_amplitude):
     frequency, density = spice.read_table(corner.folder / "noise_read.txt", 1)
     _, gates = spice.read_table(corner.folder / "noise_gates.txt", 1)
     duration = window * CYCLE
-    spacing = (window + 2) * CYCLE
+    spacing = (window + 3) * CYCLE
     # per-reading share of a comparison between two readings one evaluation apart
     weight = (duration / capacitance * np.sinc(frequency * duration)) ** 2 * 2 * np.sin(np.pi * frequency * spacing) ** 2
     variance = float(np.trapezoid(density[:, 0] ** 2 * weight, frequency))
