@@ -1,0 +1,54 @@
+# Crossings of the operating ranges
+
+The four corners of the specification pair slow transistors with the low supply and worst-case passives, and fast transistors with the high supply, cold and best-case passives. The specification's ranges also allow the crossings below, which each block's shortest bench was run at once, outside CI. benches/crossings.toml defines them on top of the project's configuration.
+
+| Crossing | Transistors | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| fast_hot_low | ff | 1.08 V | 85 C | bcs |
+| slow_passives_low | ss | 1.08 V | 85 C | bcs |
+| fast_passives_high | ff | 1.32 V | -40 C | wcs |
+
+Slow and cold at 1.08 V is the locked corner slow_cold, so it is not repeated here.
+
+## Runs
+
+All from the schematic, on commit eb8884e:
+
+```
+signoff sim benches/crossings.toml capbank lnta_noise loops carry --samples 0 -j 2 \
+    --corner fast_hot_low,slow_passives_low,fast_passives_high
+signoff sim benches/crossings.toml mixer_ron latch --samples 0 -j 1 \
+    --corner fast_hot_low,slow_passives_low,fast_passives_high
+signoff sim benches/crossings.toml notch --samples 0 -j 1 \
+    --corner fast_hot_low,slow_passives_low,fast_passives_high
+```
+
+`make crossings` runs the block benches in one call.
+
+| Row | Limit | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| notch_hrr3_estimate | at least 24 dB | 26.98 | 26.72 | 26.99 |
+| cascode_gm | at least 35 mS | 36.3 | 35.5 | 44.3 |
+| lnta_saturation_margin | at least 20 mV | 43.1 | 91.0 | 62.6 |
+| tia_phase_margin | at least 55 deg | 62.4 | 59.5 | 69.8 |
+| lnta_cmfb_phase_margin | at least 45 deg | 63.2 | 62.1 | 53.8 |
+| cmfb1_phase_margin | at least 45 deg | 140.6 | 139.2 | 124.4 |
+| cmfb2_phase_margin | at least 45 deg | 68.7 | 68.0 | 62.8 |
+| bank_range_low (C0) | at most 0.7 pF | 0.517 | 0.535 | 0.525 |
+| bank_range_high (C63) | at least 2.22 pF | 3.05 | 3.07 | 3.67 |
+| bank_resistance_small (R5) | at most 4 ohm | 2.99 | 2.80 | 2.31 |
+| bank_settling_up | at most 5 ns | 3.09 | 3.11 | 3.38 |
+| bank_settling_down | at most 5 ns | 3.06 | 3.06 | 3.36 |
+| bank_carry_resistance | at most 1 % | 0.35 | 0.35 | 0.48 |
+| bank_carry_capacitance | at most 0.3 % | 0.005 | 0.007 | 0.006 |
+| lnta_noise | at most 4.39 dB | 3.87 | 3.80 | 3.10 |
+| mixer_on_resistance | at most 50 ohm | 19.4 | 29.1 | 11.1 |
+| latch_offset_nominal | at most 0.2 mV | 0.013 | 0.013 | 0.013 |
+| latch_decision | at most 2.4 ns | 1.33 | 1.95 | 0.76 |
+| latch_glitches | 0 | 0 | 0 | 0 |
+
+Every row that these benches carry is met at the three crossings. The notch's HRR3 estimate stays under the 27 dB that the schematic keeps for extraction, as it does at slow (open item notch_margin). The carry rows compare against a bank given the same clamp pulse, so the clamp's release (carry31_up_release_r_pct, 30 to 46 %) is not in them; it is an open item of its own.
+
+## Not run at the crossings
+
+The detector has one bench, detlatch, which runs in the whole top level for 15 minutes or more a corner. It has not been run at the crossings. Neither have the whole-circuit benches (frontend, gainloss) or caltone.
