@@ -68,7 +68,7 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 | det_ma | | 1.65 | 2.29 |
 | integrator_pf (C_A with the latch and wiring) | | 0.72 | 0.67 |
 
-The dv figures are V_A - V_B just before the strobe of the trial. slow_cold and fast were not run. Two mismatch samples at slow were run (`signoff sim -j 1 --samples 2 signoff/frontend.toml detlatch --corner slow`, which also repeated the nominal run with the same figures). They gave preamp_gain 3.66 and 3.35, reading_opt_mv 196.1 and 275.0 (reading_start_mv 198.7 and 316.8), decision_errors 2 in each, dv_opt_held_m2_trial_mv 4.59 and 3.23, dv_m2_held_opt_trial_mv 2.57 and 0.72, and dv_same_code_mv -2.97 and -4.07. The testbench does not compute the noise estimate for a mismatch sample.
+The dv figures are V_A - V_B just before the strobe of the trial. slow_cold and fast were not run. The table was made before the settle cycle and the separate CLAMP pin (see doc/calibration_logic.md) were in the logic. The same command at slow on commit d182f12, which has both, gave the same optimum and window, preamp_gain 3.83, reading_opt_mv 326.4 (p2, p1, m1, m2: 375.0, 352.2, 322.2, 330.0), linearity_pct -9.18, noise_estimate_mv 2.29, comparison_noise_pct 0.99, decision_errors 2 (dv_opt_held_m2_trial_mv 1.94, dv_m2_held_opt_trial_mv 1.07, both of the right sign), dv_same_code_mv -1.13 and carry_32_pct, carry_16_pct 6.8 and 13.9. Two mismatch samples at slow were run (`signoff sim -j 1 --samples 2 signoff/frontend.toml detlatch --corner slow`, which also repeated the nominal run with the same figures). They gave preamp_gain 3.66 and 3.35, reading_opt_mv 196.1 and 275.0 (reading_start_mv 198.7 and 316.8), decision_errors 2 in each, dv_opt_held_m2_trial_mv 4.59 and 3.23, dv_m2_held_opt_trial_mv 2.57 and 0.72, and dv_same_code_mv -2.97 and -4.07. The testbench does not compute the noise estimate for a mismatch sample.
 
 The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the slow run above, repeated with a per-device summary at 10 MHz. The preamplifier's tail bias, which gave most of the noise before the replica followed the common mode, is now 2 % of it.
 
