@@ -1,5 +1,5 @@
 strongarm latch alone: offset, hysteresis, kickback and decision time on MIM-held inputs
-* Each input is sampled through an NMOS switch onto a 0.75 pF MIM capacitor,
+* Each input is sampled through an NMOS switch onto a 0.5 pF MIM capacitor,
 * like the detector's integrating capacitors, and the latch is strobed in the
 * second half of every 5 ns cycle while the gates are open. The difference is
 * read on the capacitors just before each strobe, so the gates' own charge
@@ -10,7 +10,9 @@ strongarm latch alone: offset, hysteresis, kickback and decision time on MIM-hel
 * the decision time, then leaves both capacitors floating for four strobes to
 * show the charge that each decision leaves behind.
 
-.param vcm={0.5*vdd}
+* the detector's readings lie between its reset level (VSS) and about 0.5 V,
+* so signoff runs this deck at a low and a high common mode
+.param vcm=0.2
 .param tc=5n
 .param mode=0
 .param dcenter=0
@@ -35,15 +37,15 @@ bsn srcn 0 v={vcm}-0.5*v(diff)
 * sampling gates, closed from 0.3 ns to 2.1 ns of each cycle until tfloat
 * Their gates swing to VDD above the common mode, as a bootstrapped switch's
 * would, because a plain transmission gate at mid-supply does not settle onto
-* 0.75 pF within the cycle at slow_cold.
+* the capacitor within the cycle at slow_cold.
 vsample sample_raw 0 pulse(0 {vcm+vdd} 0.3n 30p 30p 1.77n {tc})
 bsample sample 0 v=v(sample_raw)*(time < {tfloat} ? 1 : 0)
 xnp srcp sample inp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xnn srcn sample inn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 
 * integrating capacitors
-xcp inp vss cap_cmim w=22.3u l=22.3u m=1
-xcn inn vss cap_cmim w=22.3u l=22.3u m=1
+xcp inp vss cap_cmim w=18.5u l=18.5u m=1
+xcn inn vss cap_cmim w=18.5u l=18.5u m=1
 
 vstrobe strobe 0 pulse(0 {vdd} 2.5n 30p 30p 2.47n {tc})
 xlatch lvdd vss inp inn strobe cmp strongarm
@@ -68,7 +70,8 @@ while pass lt 2
   reset
   let nstep = $nstep_s
   let tend = 5n*(2*nstep + 3)
-  tran 100p $&tend
+  * the step limit keeps the regeneration's time error from flipping readings near the offset
+  tran 100p $&tend 0 20p
   meas tran supply find v(vdd) at=1n
   let half = supply/2
   set half_s = "$&half"
