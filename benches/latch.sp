@@ -52,7 +52,7 @@ xlatch lvdd vss inp inn strobe cmp strongarm
 ccmp cmp 0 5f
 
 .option method=gear
-.save v(vdd) v(inp) v(inn) v(cmp) v(strobe) i(vlatch)
+.save v(vdd) v(inp) v(inn) v(cmp) v(strobe) v(diff) i(vlatch)
 
 .control
 set num_threads=1
@@ -78,7 +78,7 @@ while pass lt 2
   meas tran idd avg i(vlatch) from=5n to=$&tend
   let latch_ma = -1e3*idd
   set ma_s = "$&latch_ma"
-  linearize v(inp) v(inn) v(cmp)
+  linearize v(inp) v(inn) v(cmp) v(diff)
   let half = $half_s
   let nstep = $nstep_s
 
@@ -92,10 +92,12 @@ while pass lt 2
   let kick_diff = 0
   let k = 0
   let dprev = 0
+  let shift = 0
   while k le 2*nstep
     let ibefore = 50*k + 24
     let iend = 50*k + 49
     let dk = 1000*(v(inp)[ibefore] - v(inn)[ibefore])
+    let shift = shift + dk - 1000*v(diff)[50*k + 21]
     let ck = v(cmp)[iend] gt half
     if k le nstep
       if found_up eq 0
@@ -155,6 +157,8 @@ while pass lt 2
   set flip_down_s = "$&flip_down"
   set kick_s = "$&kick"
   set kick_diff_s = "$&kick_diff"
+  let shift = shift/(2*nstep + 1)
+  set shift_s = "$&shift"
   let glitches_sum = $glitches_all + glitches
   set glitches_all = "$&glitches_sum"
 
@@ -168,7 +172,9 @@ while pass lt 2
 end
 
 * decision time, then four strobes on floating capacitors
-let dofs_v = 1e-3*$offset_s
+* the gates' charge injection shifts the held difference from the source's,
+* and with mismatch the shift exceeds the 0.2 mV either side, so it is taken off
+let dofs_v = 1e-3*($offset_s - $shift_s)
 set dofs_s = "$&dofs_v"
 alterparam mode = 1
 alterparam dofs = $dofs_s
@@ -223,6 +229,7 @@ echo "latch_offset_abs_mv = $&offset_abs"
 echo "latch_flip_up_mv = $flip_up_s"
 echo "latch_flip_down_mv = $flip_down_s"
 echo "latch_hysteresis_mv = $hysteresis_s"
+echo "latch_gate_shift_mv = $shift_s"
 echo "latch_glitches = $glitches_all"
 echo "latch_kick_mv = $kick_s"
 echo "latch_kick_diff_mv = $kick_diff_s"

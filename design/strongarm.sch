@@ -27,43 +27,43 @@ C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=STROBEB}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=VDD}
-T {tail switch, carries the wide input pair} 680 40 0 0 0.2 0.2 {}
+T {tail switch, strong enough to decide at 0.45 V at slow_cold} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M1 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=XA}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=VDD}
-T {input, area and length for 1 mV offset (sigma), separate instances} 1000 40 0 0 0.2 0.2 {}
+T {input, 64 um2, wide for a low overdrive at 0.2 V, separate instances} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M2 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=XB}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=VDD}
-T {input, area and length for 1 mV offset (sigma), separate instances} 1320 40 0 0 0.2 0.2 {}
+T {input, 64 um2, wide for a low overdrive at 0.2 V, separate instances} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M3 l=0.25u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=XA}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=QA}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=VDD}
-T {regenerative pair, 8 um2, its offset is divided by the gain of the input pair} 1640 40 0 0 0.2 0.2 {}
+T {regenerative pair, short, as at 0.5 um regeneration stalls at slow} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M4 l=0.25u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=XB}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=QA}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=QB}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=VDD}
-T {regenerative pair, 8 um2, its offset is divided by the gain of the input pair} 1960 40 0 0 0.2 0.2 {}
+T {regenerative pair, short, as at 0.5 um regeneration stalls at slow} 1960 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M5 l=0.25u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=QA}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=QB}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=VSS}
-T {regenerative pair, 4 um2, acts last} 2280 40 0 0 0.2 0.2 {}
+T {regenerative pair, short, sets the trip point near 0.45 V} 2280 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M6 l=0.25u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l33 lab=QB}
 C {lab_pin.sym} -20 240 0 0 {name=l34 lab=QA}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 240 0 0 {name=l36 lab=VSS}
-T {regenerative pair, 4 um2, acts last} 40 280 0 0 0.2 0.2 {}
+T {regenerative pair, short, sets the trip point near 0.45 V} 40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 210 0 0 {name=l37 lab=QA}
 C {lab_pin.sym} 300 240 0 0 {name=l38 lab=STROBEB}
@@ -129,13 +129,13 @@ C {lab_pin.sym} 980 450 0 0 {name=l77 lab=Q}
 C {lab_pin.sym} 940 480 0 0 {name=l78 lab=QAB}
 C {lab_pin.sym} 980 510 0 0 {name=l79 lab=S1}
 C {lab_pin.sym} 980 480 0 0 {name=l80 lab=VSS}
-T {nand, series pull-down doubled} 1000 520 0 0 0.2 0.2 {}
+T {nand, series pull-down} 1000 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 0 {name=l81 lab=S1}
 C {lab_pin.sym} 1260 480 0 0 {name=l82 lab=QN}
 C {lab_pin.sym} 1300 510 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1300 480 0 0 {name=l84 lab=VSS}
-T {nand, series pull-down doubled} 1320 520 0 0 0.2 0.2 {}
+T {nand, series pull-down} 1320 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1580 480 0 0 {name=l86 lab=QBB}
@@ -153,13 +153,13 @@ C {lab_pin.sym} 2260 450 0 0 {name=l93 lab=QN}
 C {lab_pin.sym} 2220 480 0 0 {name=l94 lab=QBB}
 C {lab_pin.sym} 2260 510 0 0 {name=l95 lab=S2}
 C {lab_pin.sym} 2260 480 0 0 {name=l96 lab=VSS}
-T {nand, series pull-down doubled} 2280 520 0 0 0.2 0.2 {}
+T {nand, series pull-down} 2280 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 0 {name=l97 lab=S2}
 C {lab_pin.sym} -20 720 0 0 {name=l98 lab=Q}
 C {lab_pin.sym} 20 750 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 720 0 0 {name=l100 lab=VSS}
-T {nand, series pull-down doubled} 40 760 0 0 0.2 0.2 {}
+T {nand, series pull-down} 40 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 720 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 690 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 300 720 0 0 {name=l102 lab=QN}

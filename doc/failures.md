@@ -31,11 +31,14 @@ Each failure met in the design has a note of its own in this folder, with the ca
 
 | Note | Failure |
 |---|---|
+| latch_decision_gate_shift | Latch decision run missed the offset under mismatch |
 | latch_hysteresis | Set-reset latch load gave the StrongARM a memory |
 | latch_input_common_mode | Latch does not decide at the readings' common mode |
 | latch_kick | Latch kick read as a decision |
 | latch_offset | Latch offset above its budget with the expected input pair |
+| latch_regeneration_stall | PMOS-input latch regeneration stalled at slow |
 | latch_sampling_gate | Latch testbench's sampling gates did not settle at slow_cold |
+| latch_sweep_time_step | Latch sweep flipped by the time step |
 
 ## LNTA and notch
 
