@@ -25,7 +25,7 @@ QA and QB each drive one inverter with a strong pull-up, which trips only once i
 | NMOS regenerative pair M5, M6 | 16 um / 0.25 um, 8 fingers | speed, and a trip point near 0.45 V at slow |
 | tail M0 | 16 um / 0.13 um | decides within the half cycle at 0.45 V and slow_cold |
 | strobe inverter M30, M31 | 4.48 um / 2.96 um, 0.13 um | the devices of the kit's sg13g2_inv_4 |
-| reset M7 to M10 | 1 um / 0.13 um | |
+| reset M7 to M10 | 1 um / 0.13 um | reset of every node within the first half cycle |
 | output inverters M23 to M26 | PMOS 2 um, NMOS 0.3 um | trip point well above mid-supply |
 
 ## Testbench
