@@ -1,5 +1,5 @@
 strongarm latch alone: offset, hysteresis, kickback and decision time on MIM-held inputs
-* Each input is sampled through an NMOS switch onto a 0.75 pF MIM capacitor,
+* Each input is sampled through an NMOS switch onto a 0.5 pF MIM capacitor,
 * like the detector's integrating capacitors, and the latch is strobed in the
 * second half of every 5 ns cycle while the gates are open. The difference is
 * read on the capacitors just before each strobe, so the gates' own charge
@@ -10,7 +10,9 @@ strongarm latch alone: offset, hysteresis, kickback and decision time on MIM-hel
 * the decision time, then leaves both capacitors floating for four strobes to
 * show the charge that each decision leaves behind.
 
-.param vcm={0.5*vdd}
+* the detector's readings lie between its reset level (VSS) and about 0.5 V,
+* so signoff runs this deck at a low and a high common mode
+.param vcm=0.2
 .param tc=5n
 .param mode=0
 .param dcenter=0
@@ -35,22 +37,22 @@ bsn srcn 0 v={vcm}-0.5*v(diff)
 * sampling gates, closed from 0.3 ns to 2.1 ns of each cycle until tfloat
 * Their gates swing to VDD above the common mode, as a bootstrapped switch's
 * would, because a plain transmission gate at mid-supply does not settle onto
-* 0.75 pF within the cycle at slow_cold.
+* the capacitor within the cycle at slow_cold.
 vsample sample_raw 0 pulse(0 {vcm+vdd} 0.3n 30p 30p 1.77n {tc})
 bsample sample 0 v=v(sample_raw)*(time < {tfloat} ? 1 : 0)
 xnp srcp sample inp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xnn srcn sample inn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 
 * integrating capacitors
-xcp inp vss cap_cmim w=22.3u l=22.3u m=1
-xcn inn vss cap_cmim w=22.3u l=22.3u m=1
+xcp inp vss cap_cmim w=18.5u l=18.5u m=1
+xcn inn vss cap_cmim w=18.5u l=18.5u m=1
 
 vstrobe strobe 0 pulse(0 {vdd} 2.5n 30p 30p 2.47n {tc})
 xlatch lvdd vss inp inn strobe cmp strongarm
 ccmp cmp 0 5f
 
 .option method=gear
-.save v(vdd) v(inp) v(inn) v(cmp) v(strobe) i(vlatch)
+.save v(vdd) v(inp) v(inn) v(cmp) v(strobe) v(diff) i(vlatch)
 
 .control
 set num_threads=1
@@ -68,14 +70,15 @@ while pass lt 2
   reset
   let nstep = $nstep_s
   let tend = 5n*(2*nstep + 3)
-  tran 100p $&tend
+  * the step limit keeps the regeneration's time error from flipping readings near the offset
+  tran 100p $&tend 0 20p
   meas tran supply find v(vdd) at=1n
   let half = supply/2
   set half_s = "$&half"
   meas tran idd avg i(vlatch) from=5n to=$&tend
   let latch_ma = -1e3*idd
   set ma_s = "$&latch_ma"
-  linearize v(inp) v(inn) v(cmp)
+  linearize v(inp) v(inn) v(cmp) v(diff)
   let half = $half_s
   let nstep = $nstep_s
 
@@ -89,10 +92,12 @@ while pass lt 2
   let kick_diff = 0
   let k = 0
   let dprev = 0
+  let shift = 0
   while k le 2*nstep
     let ibefore = 50*k + 24
     let iend = 50*k + 49
     let dk = 1000*(v(inp)[ibefore] - v(inn)[ibefore])
+    let shift = shift + dk - 1000*v(diff)[50*k + 21]
     let ck = v(cmp)[iend] gt half
     if k le nstep
       if found_up eq 0
@@ -152,6 +157,8 @@ while pass lt 2
   set flip_down_s = "$&flip_down"
   set kick_s = "$&kick"
   set kick_diff_s = "$&kick_diff"
+  let shift = shift/(2*nstep + 1)
+  set shift_s = "$&shift"
   let glitches_sum = $glitches_all + glitches
   set glitches_all = "$&glitches_sum"
 
@@ -165,7 +172,9 @@ while pass lt 2
 end
 
 * decision time, then four strobes on floating capacitors
-let dofs_v = 1e-3*$offset_s
+* the gates' charge injection shifts the held difference from the source's,
+* and with mismatch the shift exceeds the 0.2 mV either side, so it is taken off
+let dofs_v = 1e-3*($offset_s - $shift_s)
 set dofs_s = "$&dofs_v"
 alterparam mode = 1
 alterparam dofs = $dofs_s
@@ -220,6 +229,7 @@ echo "latch_offset_abs_mv = $&offset_abs"
 echo "latch_flip_up_mv = $flip_up_s"
 echo "latch_flip_down_mv = $flip_down_s"
 echo "latch_hysteresis_mv = $hysteresis_s"
+echo "latch_gate_shift_mv = $shift_s"
 echo "latch_glitches = $glitches_all"
 echo "latch_kick_mv = $kick_s"
 echo "latch_kick_diff_mv = $kick_diff_s"
