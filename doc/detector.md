@@ -95,7 +95,7 @@ The preamplifier's gain, the reading and the noise rows are met at slow and tt. 
 
 The noise row compares the estimate with the optimum's whole reading, which also holds the current that keeps the steering device on and the excess of the first cycles described below. Against the part of the reading that grows with detected power (signal_opt_mv, 172 mV at slow) the comparison noise at slow is 1.9 %. That part is derived from two readings and the sweep, and at tt it came out at 61 mV of 389 mV, so it is a rough figure. The largest remaining contributor is the thermal noise of RSP and RSN, which reaches GR at about half its value and is not shared with the squarer gates. A smaller resistor lowers it but loads the outputs at 3 GHz, and 5 kohm gave about the same noise relative to the squared gain in the noise deck, 2 kohm more.
 
-At slow the latch does not decide at the readings' levels. CMP stayed high after differences of +6.5 mV and +4.1 mV, the two decisions that need it low, and after +19.8 mV, and it was low after -7.2 mV, so it followed none of the small differences (see the failure note on the latch's input common mode). At tt the readings of the code two below the optimum are lower than the optimum's, so the two decisions on that side are wrong in the readings themselves. In the two mismatch samples at slow the differences on that side were only 0.7 mV to 4.6 mV, against -3.0 mV and -4.1 mV between C_A and C_B on the same code, so those decisions would stay marginal with a working latch. The optimum's reading fell by 125 mV and 47 mV against the nominal run in the two samples, which points at the auto-zero's residue.
+With the NMOS-input latch, at slow the latch did not decide at the readings' levels. CMP stayed high after differences of +6.5 mV and +4.1 mV, the two decisions that need it low, and after +19.8 mV, and it was low after -7.2 mV, so it followed none of the small differences (see the failure note on the latch's input common mode). The PMOS-input latch that replaced it made all four decisions right in the same run at slow (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, with V_A - V_B of +1.90 mV and +0.89 mV on the two that failed before), and raised integrator_pf to 0.78 pF; linearity_pct read -8.9 % and the carry check 10.6 % in that run. At tt the readings of the code two below the optimum are lower than the optimum's, so the two decisions on that side are wrong in the readings themselves. In the two mismatch samples at slow the differences on that side were only 0.7 mV to 4.6 mV, against -3.0 mV and -4.1 mV between C_A and C_B on the same code, so those decisions would stay marginal with a working latch. The optimum's reading fell by 125 mV and 47 mV against the nominal run in the two samples, which points at the auto-zero's residue.
 
 In every evaluation the first cycles integrate more than the rest, by about 42 mV and 19 mV at slow and 110 mV and 33 mV at tt over steady increments of 32 mV and 118 mV a cycle. A transient of the detector alone at slow, driven from an ideal source at the optimum's swing with no bank, shows no such excess, only a first cycle 8 mV to 12 mV short. The excess matches the bank's clamp, which grounds the midpoints while it opens at the start of the window (see the failure note on the bank clamp release), and it sets linearity_pct (-8.5 % and -16.7 %) and most likely the wrong readings at tt. Note that the linearity figure reads the half-window point while the steering device still conducts, so its channel charge is counted there and not in the full reading.
 
