@@ -33,6 +33,19 @@ The README's table of every row at every corner is written by tools/results_tabl
 
 In the slow run the search measured START (29), lost at 30, won at 28, lost at 27 and left code 28, three codes from the swept optimum (25); DONE rose 400 ns after CAL_EN. The code over the calibration and the I output at tt are in doc/calibration.png, and the detected output over the codes at tt in doc/notch_sweep.png, both drawn by tools/plots.py from the frontend run at tt of the CI run on commit 05494ad. The short spike on the code at the 32 to 31 step is the skew of the six pin buffers, which the apply cycle absorbs (doc/calibration_logic.md). The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the LNTA and bank figures at every corner in the block benches (notch, carry, caltone, capbank, lnta_noise, loops), whose rows are listed in signoff/frontend.toml.
 
+### Whole circuit over mismatch at slow
+
+`make frontend-mc` on commit d182f12 (the detector with the replica on the outputs' common mode, the settle cycle, and the NMOS-input latch that the PMOS-input latch replaced after this run), schematic, the nominal run and three fixed-seed mismatch samples. Each sample's swept optimum comes from its own sweep.
+
+| Run | Swept optimum | Code left | Miss (codes) | DONE after CAL_EN | HRR3 | Conversion gain |
+|---|---|---|---|---|---|---|
+| nominal | 25 | 26 | 1 | 530 ns | 28.02 dB | 23.47 dB |
+| sample 1 | 25 | 25 | 0 | 585 ns | 28.12 dB | 23.89 dB |
+| sample 2 | 25 | 27 | 2 | 475 ns | 27.80 dB | 23.19 dB |
+| sample 3 | 25 | 29 | 4 | 365 ns | 26.35 dB | 23.08 dB |
+
+Two of the three samples miss the calibration row (within one code), and sample 3 keeps START. HRR3 stays above the specification's 24 dB in every sample.
+
 ## Pins of dolmen_trap
 
 | Pin | Direction | Function |
