@@ -25,3 +25,8 @@ Fix: open.
 Case: with the bank's clamp on a pin of its own, high from the code change to the middle of a new settle cycle so that it opens 2.5 ns before DET_INT (see the failure note on the bank clamp released as the reading starts), frontend at slow (`signoff sim signoff/frontend.toml frontend --corner slow`) made the same decisions as in attempt 4 and left code 28 against 25. DONE rose 420.1 ns after CAL_EN at N = 8.
 Cause: not settled. detlatch at slow, with the clamp and with CLAMP held low, makes the same two wrong decisions with 1 to 4 mV of the right sign before the strobe, and reads the code one below the optimum lower than the optimum in both. The clamp pulse adds 54.9 to 57.0 mV to every reading.
 Fix: open.
+
+## Attempt 6: replica on the outputs' common mode and a PMOS-input latch
+Case: with the detector's replica gates following the preamplifier's output common mode (comparison noise estimate 0.99 % at slow) and the StrongARM's NMOS input pair replaced by a PMOS pair that decides at the readings' common mode (see the failure note on the latch's input common mode), the whole CI run on commit dcfe669 left code 27 against the swept optimum 29 at tt, 25 against 25 at slow, 30 against 25 at slow_cold and 32 against 32 at fast. DONE rose after 430, 585, 300 and 280 ns. HRR3 read 28.89, 28.50, 25.04 and 28.13 dB. Before the latch was replaced (commit d182f12), `make frontend-mc` left 26 against 25 at slow in the nominal run and 25, 27 and 29 against 25 in three mismatch samples.
+Cause: not settled. At slow the search now lands on the optimum, and detlatch at slow makes every decision right. At tt the code two below the optimum reads lower than the optimum's in detlatch, and the first cycles of every window integrate more than the rest, so the readings' linearity (-8.9 % at slow, -16.7 % at tt) leaves the comparisons near the optimum biased. At slow_cold the search moved above START, which no reading of the sweep supports.
+Fix: open.
