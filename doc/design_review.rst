@@ -137,12 +137,12 @@ These findings came from a reading of the first circuit with short runs of its o
      - The integrating node was only its parasitics (about 31 fF at 85 kohm), so it settled within a cycle instead of integrating.
      - high
      - Two MIM integrating capacitors of about 0.5 pF, C_A and C_B, charged through PMOS steering cascodes.
-     - detlatch (row detector_linearity, the reading after twice the window against twice the reading). Not covered yet: 3.8 % at slow and 5.8 % at tt against 2 %, open.
+     - detlatch (row detector_linearity, the reading after twice the window against twice the reading). Not covered yet: -8.9 % to -12.4 % over the corners against 2 % in the CI run on commit dcfe669, open.
    * - DR11
      - The squarer's own noise was about 12 mV rms per reading against an 11 mV signal at slow, which no transient shows.
      - high
      - A 150 mV calibration tone (caltone bench), a two-stage tailed preamplifier, and the detector's noise estimated from .noise over the window.
-     - detlatch (row detector_noise, an estimate from .noise). Not covered yet: 12.9 % of the optimum's reading at slow against 1.3 %, mostly the preamplifier's tail noise on the floating squarer gates; open.
+     - detlatch (row detector_noise, an estimate from .noise): 0.57, 1.05, 0.51 and 0.42 % of the optimum's reading at tt, slow, slow_cold and fast against 1.3 % in the CI run on commit dcfe669, with the replica's gates on the preamplifier's output common mode.
    * - DR12
      - The replica's mismatch error current (about 4.8 uA rms) was 37 times the signal and pinned the node at a rail.
      - high
