@@ -28,15 +28,28 @@ def figures(folder):
     return values
 
 
+def points(folder, corner):
+    """A corner's run folders: the corner itself, or one per point of a row's 'at' list (CORNER_PARAM_VALUE)."""
+    pattern = re.compile(rf"{re.escape(corner)}(_(?!sample_)[a-z]+_[-+0-9.e]+)*")
+    return sorted(path for path in folder.glob(f"{corner}*") if pattern.fullmatch(path.name))
+
+
+def worst(row, folder, corner, name):
+    values = [value for value in (figures(path).get(name) for path in points(folder, corner)) if value is not None]
+    if not values:
+        return None
+    return max(values) if "max" in row else min(values)
+
+
 def sampled(folder, corner, name):
     """Sample standard deviation over the mismatch samples, the largest over the 'at' points."""
     spreads = []
-    for base in [corner] + [path.name for path in folder.glob(f"{corner}_*") if "_sample_" not in path.name]:
-        values = [value for value in (figures(path).get(name) for path in folder.glob(f"{base}_sample_*"))
+    for point in points(folder, corner):
+        values = [value for value in (figures(path).get(name) for path in folder.glob(f"{point.name}_sample_*"))
                   if value is not None]
         if len(values) > 1:
             spreads.append(statistics.stdev(values))
-    return f"{max(spreads):.4g}" if spreads else ""
+    return max(spreads) if spreads else None
 
 
 def main(spec_folder):
@@ -45,27 +58,15 @@ def main(spec_folder):
     print("|---|---|---|" + "---|" * len(CORNERS))
     for row in rows():
         bench, name = row["figure"].split(".", 1)
-        cells = []
         if row.get("samples"):
-            cells = [sampled(spec_folder / bench, corner, name) if corner in row.get("corners", CORNERS) else ""
-                     for corner in CORNERS]
-            bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
-            print(f"| {row['name']} ({row.get('statistic', 'every sample')}) | {bound} | {row.get('unit', '')} | "
-                  + " | ".join(cells) + " |")
-            continue
-        for corner in CORNERS:
-            # a row with an 'at' list runs in one folder per point, CORNER_PARAM_VALUE; the worst is shown
-            folders = [spec_folder / bench / corner] + sorted(
-                path for path in (spec_folder / bench).glob(f"{corner}_*")
-                if "_sample_" not in path.name and not path.name.startswith(f"{corner}_cold"))
-            values = [value for value in (figures(folder).get(name) for folder in folders) if value is not None]
-            if not values:
-                cells.append("")
-                continue
-            value = max(values) if "max" in row else min(values)
-            cells.append(f"{value:.4g}")
+            label = f"{row['name']} ({row.get('statistic', 'every sample')})"
+            values = [sampled(spec_folder / bench, corner, name) if corner in row.get("corners", CORNERS) else None
+                      for corner in CORNERS]
+        else:
+            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            values = [worst(row, spec_folder / bench, corner, name) for corner in CORNERS]
+        cells = ["" if value is None else f"{value:.4g}" for value in values]
         bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
-        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {label} | {bound} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 
 
