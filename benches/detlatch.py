@@ -7,7 +7,7 @@ import numpy as np
 
 from dolmen import measure, spice
 from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, Corner, bond_wire, code_sources, input_resistors,
-                          lo_held_low, preamble, supplies, top)
+                          lo_held_low, nodesets, preamble, supplies, top)
 
 INDUCTANCE = 1.5e-9
 START_OFFSET = 4
@@ -20,21 +20,6 @@ STEP = "10p"
 MAX_STEP = "25p"
 CONTROLS = ("clamp", "drst", "dint", "dsel", "dpreset", "daz", "dstrobe")
 DETECTOR = "xfe.xdetector"
-
-
-def nodesets(corner, deck_body, name):
-    """Node voltages of one operating point, as .nodeset lines, so later operating points converge in a few steps."""
-    deck = preamble(corner, f"* {name}: operating point") + deck_body \
-        + f".control\nset num_threads=1\nop\nprint all > {name}.txt\n.endc\n.end\n"
-    spice.run(deck, corner.folder, name)
-    values = []
-    for line in (corner.folder / f"{name}.txt").read_text().splitlines():
-        found = re.match(r"^\s*([\w.]+) = (\S+)$", line)
-        if found and not found[1].endswith("#branch"):
-            values.append(f"v({found[1]})={found[2]}")
-    if len(values) < 100:
-        raise spice.SimulationError(f"{name}: only {len(values)} node voltages")
-    return "".join(".nodeset " + " ".join(values[index:index + 8]) + "\n" for index in range(0, len(values), 8))
 
 
 def static_deck(code, enabled=True):
