@@ -84,12 +84,24 @@ set num_threads=1
 option method=gear
 
 * calibration code, least differential output voltage at 3 GHz
+* the code's sources are altered in place, without the reparse of alterparam and reset
+let supply = @vdd[dc]
 set best = 1e30
 set bestcode = -1
 let c = 0
 while c < 64
-  alterparam code = $&c
-  reset
+  let bit = supply*(c - 2*floor(c/2))
+  alter vd0 dc = $&bit
+  let bit = supply*(floor(c/2) - 2*floor(c/4))
+  alter vd1 dc = $&bit
+  let bit = supply*(floor(c/4) - 2*floor(c/8))
+  alter vd2 dc = $&bit
+  let bit = supply*(floor(c/8) - 2*floor(c/16))
+  alter vd3 dc = $&bit
+  let bit = supply*(floor(c/16) - 2*floor(c/32))
+  alter vd4 dc = $&bit
+  let bit = supply*(floor(c/32) - 2*floor(c/64))
+  alter vd5 dc = $&bit
   ac lin 1 3e9 3e9
   let vdiff = mag(v(outp) - v(outn))
   if vdiff < $best

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from pathlib import Path
 
 from dolmen import spice
@@ -63,6 +64,32 @@ def nodesets(corner, circuit, name):
     if len(voltages) < 100:
         raise spice.SimulationError(f"{name}: only {len(voltages)} node voltages")
     return "".join(f".nodeset v({node})={value:.12g}\n" for node, value in voltages.items())
+
+
+def plain_deck(corner, path):
+    """Run a plain deck of the project from its circuit's operating point as written, found once
+    by stepping and given to the deck as .nodeset lines, and return the figures it printed."""
+    title, body = Path(path).read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    circuit, control = body.split(".control\n", 1)
+
+    # the preamble includes the TIA and the top level itself
+    included = {ROOT / "design/tia.spice", ROOT / "design/frontend.spice"}
+    circuit = "".join(line for line in circuit.splitlines(keepends=True)
+                      if not (line.lower().startswith(".include") and Path(line.split()[1]) in included))
+
+    name = Path(path).stem
+    guess = nodesets(corner, circuit, f"{name}_op")
+    log = spice.run(preamble(corner, title, guess) + circuit + ".control\n" + control, corner.folder, name)
+
+    # signoff voids a plain deck on these lines too
+    bad = re.findall(r"^.*(?:Timestep too small|no such command|is not a valid .* line, ignored|"
+                     r"Undefined parameter|Unable to open input file|parameters for subcircuit).*$", log, re.M | re.I)
+    if bad:
+        raise spice.SimulationError(f"{name}: " + "; ".join(bad[:5]))
+    figures = re.findall(r"^([a-z]\w*) ?= ?(\S+)$", log, re.M)
+    if not figures:
+        raise spice.SimulationError(f"{name}: no figures printed")
+    return [f"{figure} = {value}" for figure, value in figures]
 
 
 def bond_wire(inductance):
