@@ -52,6 +52,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 | notch_cascode_ro | Notch loss from the cascode's low output resistance |
 | notch_depth_bank | Notch depth limited by the bank's midpoints |
 | block_bench_operating_point | Block benches without an operating point at slow_cold |
+| block_bench_time | Block benches over their time budget |
 
 ## Bank
 
