@@ -22,7 +22,7 @@ The transient keeps its 5 ps cap. Caltone at tt was run in a scratch copy with t
 | 10 ps | 343 s, of which about 64 s the search with `reset` | 172.609 | 0.76784 | 0.44 % |
 | 20 ps | 184 s | 175.653 | 0.74127 | 5.4 % |
 
-At 10 ps the 1 dB point moves by 0.23 % and the compression figures by up to 0.0034 dB, and the bench with the present search would take about 5 minutes. The cap therefore stays at 5 ps, and caltone stays above 4 minutes a corner.
+At 10 ps the 1 dB point moves by 0.23 % and the compression figures by up to 0.0034 dB at tt. The same 10 ps copy at slow_cold, with the present search, took 335 s and moved caltone_300_compression_db from -0.30812 to -0.27322 dB and the margins at 200 and 300 mV by 0.19 %, while the 1 dB point moved by 0.015 %. The cap therefore stays at 5 ps, and caltone stays above 4 minutes a corner.
 
 ## Runs
 
