@@ -4,16 +4,17 @@ import numpy as np
 
 from dolmen import measure, spice
 from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, F_LO, STEP_CAP, THIRD, TONE_AMPLITUDE, WANTED, WINDOW, Corner,
-                          bench_buffers, bond_wire, input_resistors, lo_drive, preamble, supplies, sweep, top)
+                          bench_buffers, bond_wire, input_resistors, lo_gated, preamble, supplies, sweep, top)
 from dolmen.cosim import logic_block
 
 INDUCTANCE = 1.5e-9
 START_OFFSET = 4
 CLOCK = 5e-9
 RESET_END = 7.5e-9
-# The testbench's sequencer raises CAL_EN four cycles after reset and ends the search 20 ns after
-# DONE, or 600 ns after CAL_EN when DONE has not risen, so the LO can start at a fixed time.
-LO_START = 660e-9
+# The sequencer raises RUN 20 ns after DONE, or 620 ns after CAL_EN when DONE has not risen, so
+# by 660 ns at the latest, and stops the transient with window_end 135 ns after RUN.
+LATEST_RUN = 660e-9
+WINDOW_END = 135e-9
 SETTLE = 30e-9
 PHASES = ("lo0", "lo90", "lo180", "lo270")
 COLUMNS = ["vinp", "vinn", "voutip", "voutin", "ivdd", "iref", "d0", "d1", "d2", "d3", "d4", "d5", "done", "run",
@@ -36,12 +37,11 @@ def tia_response(corner):
 
 
 def stimulus():
-    # the calibration tone until the LO starts, then the two tones
-    gate_cal = f"(time < {LO_START:g})"
-    gate_run = f"(time >= {LO_START:g})"
-    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*{gate_cal}"
-                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*(time-{LO_START:g}))*{gate_run}"
-                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*(time-{LO_START:g}))*{gate_run}")
+    # the calibration tone until RUN, then the two tones
+    running = "min(max(v(run_a)/v(vdd), 0), 1)"
+    expression = (f"{CAL_AMPLITUDE / 2:g}*sin(2*pi*{CAL_TONE:g}*time)*(1-{running})"
+                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{WANTED:g}*time)*{running}"
+                  f" + {TONE_AMPLITUDE / 2:g}*sin(2*pi*{THIRD:g}*time)*{running}")
     return (f"bsp sp 0 v = {expression}\n"
             f"bsn sn 0 v = -({expression})\n" + input_resistors())
 
@@ -50,12 +50,14 @@ def transient(corner, start_code):
     saved = ("v(inp) v(inn) v(outip) v(outin) i(vdd) i(vref) "
              "v(xfe.d0) v(xfe.d1) v(xfe.d2) v(xfe.d3) v(xfe.d4) v(xfe.d5) v(done_a) v(run_a) v(cal_en) "
              + " ".join(f"v({phase}_src) i(v{phase})" for phase in PHASES))
+    # The stop needs window_end saved. It leaves the data up to the pause intact, although
+    # ngspice prints "Too many iterations without convergence" there.
     deck = preamble(corner, "* whole front end: calibration, then two tones") + supplies() \
-        + bond_wire(INDUCTANCE) + lo_drive(LO_START) + stimulus() + top() + bench_buffers() \
+        + bond_wire(INDUCTANCE) + lo_gated("run_a") + stimulus() + top() + bench_buffers() \
         + logic_block(start_code, clock=CLOCK, reset_end=RESET_END) \
-        + f".tran 5p {LO_START + SETTLE + WINDOW + 1e-9:g} 0 {STEP_CAP:g}\n" \
+        + f".tran 5p {LATEST_RUN + WINDOW_END + CLOCK:g} 0 {STEP_CAP:g}\n" \
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
-        + f"save {saved}\nrun\n" \
+        + f"save {saved} v(window_end)\nstop when v(window_end) > {corner.vdd / 2:g}\nrun\n" \
         + f"wrdata run.txt {saved}\n.endc\n.end\n"
     spice.run(deck, corner.folder, "run")
     return spice.read_columns(corner.folder / "run.txt", COLUMNS)
@@ -73,15 +75,22 @@ def main():
     half = corner.vdd / 2
     enabled = measure.first_rise(time, column["cal_en"], half)
     running = measure.first_rise(time, column["run"], half)
-    if running > LO_START:
+    lo_start = measure.first_rise(time, column["lo0"], half)
+    if max(column[phase][time < running].max() for phase in PHASES) > 0.1 * corner.vdd:
+        raise measure.MeasurementError("the LO ran before RUN")
+    if column["cal_en"][time >= lo_start][0] > half:
         raise measure.MeasurementError("CAL_EN still high when the LO starts")
 
     # a search that never raises DONE is reported by cal_done and cal_time_ns, and the code
     # that it left is still measured
     done = column["done"][time < running].max() > half
     finished = measure.first_rise(time, column["done"], half) if done else running
-    start = LO_START + SETTLE
+    start = running + SETTLE
+    if time[-1] < start + WINDOW:
+        raise measure.MeasurementError(f"the transient stopped at {time[-1] * 1e9:.1f} ns, before the window's end")
     code = measure.code_from_bits([column[f"d{bit}"][-1] for bit in range(6)], corner.vdd)
+    if measure.code_from_bits([column[f"d{bit}"][time >= start][0] for bit in range(6)], corner.vdd) != code:
+        raise measure.MeasurementError("the bank's code changed during the window")
 
     v_in = column["vinp"] - column["vinn"]
     v_out = column["voutip"] - column["voutin"]

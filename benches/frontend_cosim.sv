@@ -1,39 +1,47 @@
 // Sequencer of the whole-circuit testbench around cal_search. It raises
 // cal_en CAL_START cycles after reset, drops it exactly DONE_DELAY cycles
-// after done rises and raises run on that same edge, so the tone window
-// starts at a fixed delay after DONE. A search that has not raised done
-// TIMEOUT cycles after cal_en rose is ended the same way, so the testbench
-// still measures the code that it left.
+// after done rises and raises run on that same edge. The testbench starts
+// the LO and the two tones on run, so the tone window starts at a fixed
+// delay after DONE, and ends the transient when window_end rises
+// WINDOW_CYCLES after run. A search that has not raised done TIMEOUT cycles
+// after cal_en rose is ended the same way, so the testbench still measures
+// the code that it left.
+//
+// window_end is the last bit, so a deck that lists only the former sixteen
+// outputs still reads each of them at its place.
 //
 // | din bit | signal     |   | dout bit | signal     |
 // |---------|------------|---|----------|------------|
-// | 8       | cmp        |   | 15       | run        |
-// | 7..2    | start_code |   | 14       | cal_en     |
-// |         |            |   | 13       | clamp      |
-// | 1       | rst_n      |   | 12       | done       |
-// | 0       | clk        |   | 11       | strobe     |
-// |         |            |   | 10       | det_az     |
-// |         |            |   | 9        | det_preset |
-// |         |            |   | 8        | det_sel    |
-// |         |            |   | 7        | det_int    |
-// |         |            |   | 6        | det_rst    |
-// |         |            |   | 5..0     | code       |
+// | 8       | cmp        |   | 16       | run        |
+// | 7..2    | start_code |   | 15       | cal_en     |
+// |         |            |   | 14       | clamp      |
+// | 1       | rst_n      |   | 13       | done       |
+// | 0       | clk        |   | 12       | strobe     |
+// |         |            |   | 11       | det_az     |
+// |         |            |   | 10       | det_preset |
+// |         |            |   | 9        | det_sel    |
+// |         |            |   | 8        | det_int    |
+// |         |            |   | 7        | det_rst    |
+// |         |            |   | 6..1     | code       |
+// |         |            |   | 0        | window_end |
 module frontend_cosim #(
-    parameter int CAL_START  = 4,
-    parameter int DONE_DELAY = 4,
-    parameter int TIMEOUT    = 120
+    parameter int CAL_START     = 4,
+    parameter int DONE_DELAY    = 4,
+    parameter int TIMEOUT       = 120,
+    parameter int WINDOW_CYCLES = 27
 ) (
     input  logic [8:0]  din,
-    output logic [15:0] dout
+    output logic [16:0] dout
 );
 
   logic       clk, rst_n;
   logic [5:0] code;
   logic       clamp, det_rst, det_int, det_sel, det_preset, det_az, strobe, done;
-  logic       cal_en, run;
+  logic       cal_en, run, window_end;
   logic [7:0] wait_count;
   logic [7:0] done_count;
   logic [7:0] cal_count;
+  logic [7:0] run_count;
   logic       finished;
 
   assign finished = done || cal_count == 8'(TIMEOUT);
@@ -62,9 +70,11 @@ module frontend_cosim #(
     if (!rst_n) begin
       cal_en     <= 1'b0;
       run        <= 1'b0;
+      window_end <= 1'b0;
       wait_count <= 8'd0;
       done_count <= 8'd0;
       cal_count  <= 8'd0;
+      run_count  <= 8'd0;
     end else if (!run && !cal_en) begin
       if (wait_count == 8'(CAL_START - 1)) cal_en <= 1'b1;
       else wait_count <= wait_count + 8'd1;
@@ -76,9 +86,12 @@ module frontend_cosim #(
       end else begin
         done_count <= done_count + 8'd1;
       end
+    end else begin
+      if (run_count == 8'(WINDOW_CYCLES - 1)) window_end <= 1'b1;
+      else run_count <= run_count + 8'd1;
     end
   end
 
-  assign dout = {run, cal_en, clamp, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code};
+  assign dout = {run, cal_en, clamp, done, strobe, det_az, det_preset, det_sel, det_int, det_rst, code, window_end};
 
 endmodule

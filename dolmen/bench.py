@@ -102,6 +102,47 @@ def lo_drive(start):
     return "\n".join(lines) + "\n"
 
 
+def lo_gated(enable):
+    """lo_drive's four phases, held low until the node enable crosses half the supply and started there.
+
+    A ring gated by enable makes phase 0, high for 245 ps of every period as the pulse sources'
+    30 ps rise and 215 ps top, and quarter-period delays make the other phases. Nothing in it
+    switches before enable rises, so the LO sets no time points during the calibration.
+
+    The simulator stops at the start of each dac_bridge edge but not always at its end,
+    although the bridge asks for it, so a copy of each phase 30 ps late drives a bridge of its
+    own into an open node. Its edges put a time point at every end of a ramp, as the pulse
+    sources' corners do.
+    """
+    names = ("lo0", "lo90", "lo180", "lo270")
+    period = 1 / F_LO
+    high = 245e-12
+    gate = 100e-12
+    lines = [f"alo_enable [{enable}] [lo_enable] lo_sense",
+             ".model lo_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+             "alo_ring [lo_enable lo_back] lo0_d lo_and", "alo_back lo0_d lo_back lo_invert"]
+    lines += [f"a{name} {previous}_d {name}_d lo_quarter" for previous, name in zip(names, names[1:])]
+    lines += [
+        f".model lo_and d_and rise_delay={gate:g} fall_delay={gate:g} input_load=1f",
+        f".model lo_invert d_inverter rise_delay={period - high - gate:g} fall_delay={high - gate:g} input_load=1f",
+        f".model lo_quarter d_buffer rise_delay={period / 4:g} fall_delay={period / 4:g} input_load=1f",
+        "alo_out [" + " ".join(f"{name}_d" for name in names) + "] [" + " ".join(f"{name}_src" for name in names)
+        + "] lo_bridge",
+        ".model lo_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p input_load=1f",
+    ]
+    lines += [f"a{name}_corner {name}_d {name}_late lo_ramp" for name in names]
+    lines += [
+        ".model lo_ramp d_buffer rise_delay=30p fall_delay=30p input_load=1f",
+        "alo_corner [" + " ".join(f"{name}_late" for name in names) + "] ["
+        + " ".join(f"{name}_corner" for name in names) + "] lo_bridge",
+    ]
+    # a 0 V source carries each phase's current as i(v<phase>), with the sign of lo_drive's sources
+    for name in names:
+        lines.append(f"v{name} {name}_r {name}_src 0")
+        lines.append(f"r{name} {name}_r {name} 25")
+    return "\n".join(lines) + "\n"
+
+
 def lo_held_low():
     lines = []
     for name in ("lo0", "lo90", "lo180", "lo270"):

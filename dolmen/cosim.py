@@ -1,17 +1,17 @@
 from dolmen.bench import ROOT, bit_sources
 
 SEQUENCER = ROOT / "build/cosim/frontend_cosim.so"
-OUTPUTS = "run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0"
-PINS = "run_d cal_en clamp done_d dstrobe daz dpreset dsel dint drst c5 c4 c3 c2 c1 c0"
+OUTPUTS = "run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0 window_end"
+PINS = "run_d cal_en clamp done_d dstrobe daz dpreset dsel dint drst c5 c4 c3 c2 c1 c0 window_end"
 
 
 def logic_block(start_code, clock, reset_end):
     """cal_search with the testbench's own sequencer in d_cosim, which drives CAL_EN itself.
 
     CAL_EN falls a fixed number of cycles after DONE, or after the sequencer's time-out, and
-    run_d rises on that edge; the testbench reads it through its buffer (see bench_buffers)
-    to check that the search ended before the LO starts. The analog pins enter through
-    adc_bridge and leave through dac_bridge into the pins' buffers.
+    RUN rises on that edge. The testbench reads RUN through its buffer (see bench_buffers), and
+    window_end rises a fixed number of cycles after RUN to stop the transient. The analog pins
+    enter through adc_bridge and leave through dac_bridge into the pins' buffers.
     """
     if not SEQUENCER.exists():
         raise SystemExit(f"{SEQUENCER} is missing: run make cosim")
