@@ -9,6 +9,7 @@ COSIM = ROOT / "build" / "cosim"
 OPTIMUM = 20
 CLOCK_NS = 5
 DONE_DELAY = 4
+WINDOW_CYCLES = 27
 # one as the search applies START, one for each of the seven trials from START = 24, one as DONE rises
 CLAMP_PULSES = 9
 
@@ -47,6 +48,7 @@ def test_sequencer_ends_calibration_after_done():
     assert round(figure(log, "seq_code")) == OPTIMUM
     assert abs(figure(log, "seq_run_after_done_ns") - DONE_DELAY * CLOCK_NS) < 0.5
     assert abs(figure(log, "seq_cal_fall_to_run_ns")) < 0.5
+    assert abs(figure(log, "seq_window_after_run_ns") - WINDOW_CYCLES * CLOCK_NS) < 0.5
     assert figure(log, "seq_run_end_v") > 0.6
     assert figure(log, "seq_done_end_v") < 0.6
     assert round(figure(log, "seq_clamp_pulses")) == CLAMP_PULSES

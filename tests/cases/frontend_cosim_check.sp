@@ -34,12 +34,12 @@ ain [cmp_a sc5_a sc4_a sc3_a sc2_a sc1_a sc0_a rst_n_a clk_a]
 
 * sequencer and search logic, vectors most significant bit first
 alogic [cmp sc5 sc4 sc3 sc2 sc1 sc0 rst_n clk]
-+ [run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0] sequencer
++ [run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0 window_end] sequencer
 .model sequencer d_cosim simulation="../../cosim/frontend_cosim.so" delay=100p
 
 * outputs into the analog through the PDK's buffer
-aout [run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0]
-+ [run_d cal_en_d clamp_d done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d] to_analog
+aout [run cal_en clamp done strobe az preset sel int rst c5 c4 c3 c2 c1 c0 window_end]
++ [run_d cal_en_d clamp_d done_d strobe_d az_d preset_d sel_d int_d rst_d c5_d c4_d c3_d c2_d c1_d c0_d window_end_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p input_load=1f
 xb15 run_a run_d vdd vss sg13g2_buf_2
 xb14 cal_en_a cal_en_d vdd vss sg13g2_buf_2
@@ -75,7 +75,7 @@ rb vb 0 1g
 bcmp cmp_a 0 v={vdd}*0.5*(1+tanh((v(vb)-v(va))/1m))
 
 .option method=gear
-.tran 10p 500n
+.tran 10p 530n
 
 .control
 set num_threads=1
@@ -83,16 +83,19 @@ run
 meas tran seq_cal_rise when v(cal_en_a)=0.6 rise=1
 meas tran seq_done_rise when v(done_a)=0.6 rise=1
 meas tran seq_run_rise when v(run_a)=0.6 rise=1
+meas tran seq_window_rise when v(window_end_a)=0.6 rise=1
 meas tran seq_cal_fall when v(cal_en_a)=0.6 fall=1
 meas tran seq_code find v(code) at=495n
 meas tran seq_done_end find v(done_a) at=495n
 meas tran seq_run_end find v(run_a) at=495n
 let run_after_done_ns = 1e9*(seq_run_rise - seq_done_rise)
 let cal_fall_to_run_ns = 1e9*(seq_run_rise - seq_cal_fall)
+let window_after_run_ns = 1e9*(seq_window_rise - seq_run_rise)
 echo "seq_code = $&seq_code"
 echo "seq_cal_rise_ns = $&seq_cal_rise"
 echo "seq_run_after_done_ns = $&run_after_done_ns"
 echo "seq_cal_fall_to_run_ns = $&cal_fall_to_run_ns"
+echo "seq_window_after_run_ns = $&window_after_run_ns"
 echo "seq_done_end_v = $&seq_done_end"
 echo "seq_run_end_v = $&seq_run_end"
 

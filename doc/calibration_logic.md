@@ -99,7 +99,7 @@ In ngspice the logic runs through d_cosim inside cal_cosim, which has one input 
 | | | 6 | det_rst |
 | | | 5 to 0 | code |
 
-The whole-circuit testbench uses a second wrapper, benches/frontend_cosim.sv (build/cosim/frontend_cosim.so), which contains cal_search and its own sequencer. It raises CAL_EN CAL_START cycles after reset (parameter, 4) and drops it exactly DONE_DELAY cycles (parameter, 4) after DONE rises, and it raises RUN on that same edge. A search that has not raised DONE TIMEOUT cycles (parameter, 120, which is 600 ns) after CAL_EN rose is ended the same way. The testbench starts the LO and the tones at a fixed time and reads RUN to check that the search ended before it. Note that DONE falls with CAL_EN, so the testbench reads the end of the calibration from RUN. `sequenced_logic_block` in dolmen/cosim.py writes its deck lines.
+The whole-circuit testbench uses a second wrapper, benches/frontend_cosim.sv (build/cosim/frontend_cosim.so), which contains cal_search and its own sequencer. It raises CAL_EN CAL_START cycles after reset (parameter, 4) and drops it exactly DONE_DELAY cycles (parameter, 4) after DONE rises, and it raises RUN on that same edge. A search that has not raised DONE TIMEOUT cycles (parameter, 120, which is 600 ns) after CAL_EN rose is ended the same way. A third output, WINDOW_END, rises WINDOW_CYCLES cycles (parameter, 27) after RUN. The testbench starts the LO and the tones on RUN, so the tone window starts a fixed delay after DONE, and it stops the transient on WINDOW_END. Note that DONE falls with CAL_EN, so the testbench reads the end of the calibration from RUN. `logic_block` in dolmen/cosim.py writes its deck lines.
 
 | din bit | Signal | dout bit | Signal |
 |---|---|---|---|

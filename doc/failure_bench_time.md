@@ -60,7 +60,7 @@ These runs shared the machine with other simulations (load 4 to 6 on 8 cores). T
 
 ## What is still slow
 
-The frontend's transient still simulates 791 ns at a 25 ps cap, 22 to 25 minutes a corner in the CI run, so the bench stays above its 20 minutes. The LO and the tones start at a fixed 660 ns because the transient cannot be paused at RUN and resumed (see the failure note on the paused transient), although RUN rises about 340 ns (tt) to 450 ns (slow) into the run. The gainloss transients are set by the LO's 30 ps edges, which the simulator follows with steps near 8 ps, so its three 70 ns transients come to about 11 minutes at the CI run's load, estimated from that run's 80 ns transients. Caltone's 240 ns transient at its 5 ps cap still takes 9 to 10 minutes a corner (see the failure note on the block bench times).
+The frontend's transient simulated 791 ns at a 25 ps cap, 22 to 25 minutes a corner in the CI run, because the LO and the tones started at a fixed 660 ns. They now start on RUN and the transient stops 135 ns later (see the failure note on the tone window's start), which took the bench from 21.4 to 18.0 minutes at tt and from 18.1 to 15.7 minutes at fast. At slow RUN rises about 632 ns into the run, so that corner gains little. The gainloss transients are set by the LO's 30 ps edges, which the simulator follows with steps near 8 ps, so its three 70 ns transients come to about 11 minutes at the CI run's load, estimated from that run's 80 ns transients. Caltone's 240 ns transient at its 5 ps cap still takes 9 to 10 minutes a corner (see the failure note on the block bench times).
 
 A split frontend bench was tried at tt and is kept out. The calibration transient stopped a few ns after RUN (`stop when`, which leaves the data intact although ngspice prints "Too many iterations without convergence" at the pause), and the tone window ran in a deck of its own with the code that the search left. It took 12.2 minutes (`signoff sim signoff/frontend.toml frontend --corner tt`) and gave the same code (29), calibration time (290 ns), gain (24.508 dB) and power (14.688 mW), but HRR3 of 27.658 dB against 28.148 dB. The tone windows below, at tt with code 29 and each run from a scratch copy of the bench's decks, show that the difference comes from the simulator's time points and not from the circuit's state.
 

@@ -4,4 +4,4 @@ Case: to start the tone window a fixed delay after DONE, the frontend bench paus
 
 Cause: not found. The same failure came with and without hysteresis on the adc_bridge and with trapezoidal damping (xmu 0.45), so the resume of a circuit with d_cosim and bridges after an alter is the likely cause. Note that ngspice prints the same message at every pause of this circuit by `stop when`, with the data up to the pause intact (see the failure note on the bench times), so the message alone does not show that the resume failed.
 
-Fix: the testbench's sequencer ends the search at most 600 ns after CAL_EN (DONE or time-out) and drops CAL_EN 20 ns later, and the LO and the tones start at a fixed 660 ns, so the transient needs no pause. An LO that ran from time zero, gated by the sequencer, was not used, because its edges would set the simulator's time points through the whole calibration.
+Fix: the transient is not paused. The testbench's sequencer ends the search at most 600 ns after CAL_EN (DONE or time-out) and raises RUN 20 ns later, and the LO and the tones start on RUN through XSPICE gates that set no time points before it, so the tone window starts a fixed delay after DONE (see the failure note on the tone window's start). An earlier fix started the LO at a fixed 660 ns, and an LO of pulse sources that ran from time zero, gated by the sequencer, was not used, because its edges would set the simulator's time points through the whole calibration.

@@ -96,3 +96,4 @@ Each failure met in the design has a note of its own in this folder, with the ca
 | calibration_whole_circuit | Calibration on the whole circuit |
 | paused_transient | Whole-circuit transient paused at DONE |
 | step_cap | Step cap of the whole-circuit transient |
+| tone_window_start | Tone window at a fixed time instead of after DONE |
