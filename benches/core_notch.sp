@@ -56,7 +56,8 @@ vdint det_int 0 0
 vdsel det_sel 0 0
 vdpreset det_preset 0 0
 vdaz det_az 0 0
-xdet vdd 0 lp ln en det_rst det_int det_sel det_preset det_az vrng va vb ibdet detector
+vdclamp det_clamp 0 0
+xdet vdd 0 lp ln en det_rst det_int det_sel det_preset det_az vrng va vb ibdet det_clamp detector
 
 * wire loads outside the core, as in the top level
 xw_outp lp 0 cparasitic c=25f

@@ -260,9 +260,10 @@ def noise(corner, window, gate_gain, lnta_amplitude):
     deck = preamble(corner, "* detector noise while integrating on C_A") + detector_copy(corner) + supplies() + (
         "xbias vdd 0 iref vdd ib_lnta ib_i ib_q ib_det vcm vmid vrng bias\n"
         "vcal en 0 {vdd}\nvrst det_rst 0 0\nvint det_int 0 0\nvsel det_sel 0 0\n"
-        "vpre det_preset 0 {vdd}\nvaz det_az 0 {vdd}\n"
+        "vpre det_preset 0 {vdd}\nvaz det_az 0 {vdd}\nvclamp det_clamp 0 0\n"
         "vsp inp vmid dc 0 ac 0.5\nvsn inn vmid dc 0 ac -0.5\n"
-        "xdet vdd 0 inp inn en det_rst det_int det_sel det_preset det_az vrng va vb ib_det gp gn gr sk detector_held\n"
+        "xdet vdd 0 inp inn en det_rst det_int det_sel det_preset det_az vrng va vb ib_det det_clamp gp gn gr sk "
+        "detector_held\n"
         "xlatch vdd 0 va vb strobe cmp strongarm\nvstrobe strobe 0 0\ncl_cmp cmp 0 5f\n"
         "xw_va va 0 cparasitic c=10f\nxw_vb vb 0 cparasitic c=10f\n"
         # the sampled nodes are held through 1 Gohm, whose noise is counted with the rest

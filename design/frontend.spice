@@ -28,7 +28,7 @@ xtia_i VDD VSS bip bin OUTIP OUTIN vcm ib_ota_i tia
 xtia_q VDD VSS bqp bqn OUTQP OUTQN vcm ib_ota_q tia
 
 * calibration
-xdetector VDD VSS outp outn en det_rst det_int det_sel det_preset det_az vrng va vb ib_det detector
+xdetector VDD VSS outp outn en det_rst det_int det_sel det_preset det_az vrng va vb ib_det bank_clamp detector
 xlatch VDD VSS va vb strobe CMP strongarm
 
 * wire loads between blocks, from the planned floorplan
