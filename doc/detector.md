@@ -6,19 +6,19 @@ The detector squares the differential 3 f_LO voltage at the LNTA output and inte
 
 The preamplifier has two tailed NMOS stages with rppd loads, each with cascodes that keep the Miller load off its inputs. The first stage is AC-coupled to the LNTA output through 384 fF and biased from VBA through 5 kohm. VBA is the gate of a replica of the input devices standing on 2.3 kohm, so each tail sees about 0.23 V. The tails reject the 3 f_LO common mode that the bank's parasitics make. The second stage is AC-coupled to the first in the same way, and it drives the squarer through 200 fF.
 
-The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing, and it also follows the common mode of the floating gates with the whole quad's transconductance. The replica quad has four identical units on GR, which takes the same common mode. Each second-stage output drives GR through its own 10 kohm rppd (RSP, RSN) and a capacitor equal to the squarer's coupling capacitor, and GR carries the load of GP and GN together (four units, two gate switches and twice the wire load). The two coupling ratios therefore match, and the differential signal cancels on GR. GR is a virtual ground for the differential signal, so without the resistors each output would carry the whole replica capacitor at 3 GHz (see the failure note on the replica coupling load).
+The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing, and it also follows the common mode of the gates with the whole quad's transconductance. The replica quad has four identical units on GR, which takes the same common mode. Each second-stage output drives GR through its own 10 kohm rppd (RSP, RSN) and a capacitor equal to the squarer's coupling capacitor, and GR carries the load of GP and GN together (four units, two gate switches and twice the wire load). The two coupling ratios therefore match, and the differential signal cancels on GR. Each gate also goes to VBS through 3 kohm (GR through two, for its double load), a high-pass near 230 MHz. The squarer responds to a differential DC voltage at its gates as it does to the tone, and the preamplifier passes the slow differential steps that the LNTA's output makes when the bank's clamp opens, so these resistors keep them out (see the failure note on the clamp's disturbance of the detector). GR is a virtual ground for the differential signal, so without the resistors each output would carry the whole replica capacitor at 3 GHz (see the failure note on the replica coupling load).
 
-Both quads drain through NMOS cascodes with the same gate bias, so their drain voltages match. The squarer current is mirrored by a PMOS mirror into the fold node XF. MPC cascodes the mirror output, and MPCS, with the same gate, holds the diode's drain at the output's level. The replica current is taken at XF directly, so the mirror's incremental gain must be one for a common-mode step to cancel (see the failure note on the mirror gain). XF also receives 20 uA from MPP and loses the replica current and the current of the auto-zero cell MK, which has its own cascode. The difference leaves XF through one of three PMOS steering cascodes, into C_A, into C_B or into the dump. Every device that carries standing current at XF is cascoded, because the steering device carries only a few microamperes and its source impedance is tens of kilohm (see the failure note on the fold's conductance).
+Both quads drain through NMOS cascodes with the same gate bias, so their drain voltages match. The squarer current is mirrored by a PMOS mirror into the fold node XF. MPC cascodes the mirror output, and MPCS, with the same gate, holds the diode's drain at the output's level. The replica current is taken at XF directly, so the mirror's incremental gain must be one for a common-mode step to cancel (see the failure note on the mirror gain). XF also receives 20 uA from MPP and loses the replica current and the current of the auto-zero cell MK, which has its own cascode. The difference leaves XF through one of three PMOS steering cascodes, into C_A, into C_B or into the dump. The dump's cascode is a quarter of the width of the other two, so XF stays near its integration level while the dump carries only the auto-zero's residue. Every device that carries standing current at XF is cascoded, because the steering device carries only a few microamperes and its source impedance is tens of kilohm (see the failure note on the fold's conductance).
 
 ## Auto-zero
 
-The squarer and replica gates are AC-coupled, so their DC level is sampled. While DET_AZ and DET_PRESET are both high, switches tie GP, GN and GR to VBS (GR through two, so that its charge step matches theirs), the gate of a diode that is one squarer unit fed with 20 uA. At the same time the first stage's commutating cascodes send half of each input device's current to each output, so the tone leaves no differential signal while the output common mode stays where it will be during the search. The auto-zero cell MK sinks whatever the fold delivers beyond the 1.3 uA that MD0 takes from the dump, because its gate is tied to the dump node through a transmission gate. cal_search drops DET_PRESET one cycle before DET_AZ, so the gates float first and the cell stores the current that the floating gates give. The cell's gate is released about 3 ns after DET_AZ falls (an RC delay), and the commutating cascodes follow it. The 1.3 uA left on the steering device keeps it conducting. It integrates equally in every window, so it adds the same offset to both capacitors.
+The squarer and replica gates take their DC level from VBS, the gate of a diode that is one squarer unit fed with 20 uA, through the 3 kohm resistors. While DET_AZ and DET_PRESET are both high, switches also tie GP, GN and GR to VBS (GR through two, so that its charge step matches theirs). At the same time the first stage's commutating cascodes send half of each input device's current to each output, so the tone leaves no differential signal while the output common mode stays where it will be during the search. The auto-zero cell MK sinks whatever the fold delivers beyond the 1.3 uA that MD0 takes from the dump, because its gate is tied to the dump node through a transmission gate. cal_search drops DET_PRESET one cycle before DET_AZ, so the gate switches open first and the cell stores the current that the gates give without them. The cell's gate is released about 3 ns after DET_AZ falls (an RC delay), and the commutating cascodes follow it. The commutating cascodes are also on while CLAMP is high, because the clamped bank raises the tone at the squarer 2.2 times and the extra fold current would lift XF and the dump. The tone returns when CLAMP falls, 2.5 ns before DET_INT rises. The 1.3 uA left on the steering device keeps it conducting. It integrates equally in every window, so it adds the same offset to both capacitors.
 
-The cell stores the squarer's and replica's mismatch once per search on its 0.3 pF gate capacitor. What it leaves, the gate switches' charge and the sampled kT/C, is the same for both capacitors during the search.
+The cell stores the squarer's and replica's mismatch once per search on its 0.3 pF gate capacitor. What it leaves is the same for both capacitors during the search.
 
 ## Integration and controls
 
-DET_RST clears the selected capacitor to VSS. DET_INT steers the fold current into the selected capacitor and otherwise into the dump, which a diode clamps while DET_AZ is low. DET_PRESET loads the capacitor that is not selected with VRNG through a transmission gate. Small CMOS gates inside the detector decode DET_SEL with each control, so each switch sees only its own capacitor's command.
+DET_RST clears the selected capacitor to VSS through a 4 um / 0.13 um switch, which clears 0.5 V within the 2.5 ns reset at slow. A half-width dummy on each capacitor, switched by the inverse of that capacitor's reset, takes back most of the switch's charge when it opens. DET_INT steers the fold current into the selected capacitor and otherwise into the dump, which a diode clamps while DET_AZ is low. DET_PRESET loads the capacitor that is not selected with VRNG through a transmission gate. Small CMOS gates inside the detector decode DET_SEL with each control, so each switch sees only its own capacitor's command.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -33,10 +33,11 @@ DET_RST clears the selected capacitor to VSS. DET_INT steers the fold current in
 | VRNG | in | ranging level, the bias ladder's tap at 13/30 of VDD |
 | VA, VB | out | C_A and C_B, to the latch's INP and INN (CMP is 1 when V_A < V_B) |
 | IB | in | 20 uA sourced by the bias cell |
+| CLAMP | in | the bank's clamp; high turns on the first stage's commutating cascodes |
 
 ## Sequence
 
-After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A one cycle at a time, with a strobe in the second half of the following cycle, and the window N is the last count that still reads below VRNG. Each evaluation is then one cycle with DET_RST high on the trial's capacitor, N cycles with DET_INT high and one cycle with the strobe.
+After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A one cycle at a time, with a strobe in the second half of the following cycle, and the window N is the last count that still reads below VRNG. Each evaluation is then an apply cycle with CLAMP high, a settle cycle with CLAMP high in its first half and DET_RST high on the trial's capacitor in its second half, N cycles with DET_INT high and one cycle with the strobe.
 
 ## Levels
 
@@ -49,26 +50,26 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 | Figure | Target | slow | tt |
 |---|---|---|---|
 | swept_optimum (start_code) | | 25 (29) | 29 (33) |
-| n_window | 1 to 8 | 8 | 2 |
-| preamp_gain | at least 2 | 3.83 | 5.48 |
-| reading_start_mv | below VRNG | 394.0 | 434.0 |
-| reading_opt_mv | at least 150 | 321.5 | 389.1 |
-| reading_p2_mv, reading_p1_mv | | 375.9, 346.6 | 446.1, 413.4 |
-| reading_m1_mv, reading_m2_mv | | 318.7, 330.9 | 381.4, 373.0 |
-| linearity_pct | within 2 | -8.48 | -16.66 |
-| signal_opt_mv | | 172.4 | 61.0 |
-| noise_squarer_mv, noise_mixed_mv | | 2.27, 0.36 | 1.42, 0.17 |
-| noise_estimate_mv | | 2.30 | 1.43 |
-| comparison_noise_pct | at most 1.3 | 1.01 | 0.52 |
-| decision_errors | 0 | 2 | 2 |
-| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -50.5, -56.9 | -49.9, -37.7 |
-| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 6.47, 4.08 | -20.2, -18.6 |
-| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -1.72 | -9.09 |
-| carry_32_pct, carry_16_pct | within 1 | 36.9, 208.7 | 12.2, 3.9 |
-| det_ma | | 1.65 | 2.29 |
-| integrator_pf (C_A with the latch and wiring) | | 0.72 | 0.67 |
+| n_window | 1 to 8 | 8 | 3 |
+| preamp_gain | at least 2 | 3.26 | 4.70 |
+| reading_start_mv | below VRNG | 438.0 | 513.8 |
+| reading_opt_mv | at least 150 | 247.8 | 311.0 |
+| reading_p2_mv, reading_p1_mv | | 287.8, 266.1 | 381.1, 344.3 |
+| reading_m1_mv, reading_m2_mv | | 244.3, 249.8 | 291.2, 278.7 |
+| linearity_pct | within 2 | 1.47 | -0.05 |
+| signal_opt_mv | | 452.4 | 275.2 |
+| noise_squarer_mv, noise_mixed_mv | | 1.87, 0.97 | 1.37, 0.65 |
+| noise_estimate_mv | | 2.11 | 1.52 |
+| comparison_noise_pct | at most 1.3 | 1.20 | 0.69 |
+| decision_errors | 0 | 0 | 2 |
+| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -38.4, -38.3 | -63.8, -65.0 |
+| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 1.85, 2.06 | -28.9, -28.3 |
+| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.37 | 4.93 |
+| carry_32_pct, carry_16_pct | within 1 | -0.60, 3.57 | -0.43, -0.84 |
+| det_ma | | 1.78 | 2.38 |
+| integrator_pf (C_A with the latch and wiring) | | 0.79 | 0.73 |
 
-The dv figures are V_A - V_B just before the strobe of the trial. slow_cold and fast were not run. The table was made before the settle cycle and the separate CLAMP pin (see doc/calibration_logic.md) were in the logic. The same command at slow on commit d182f12, which has both, gave the same optimum and window, preamp_gain 3.83, reading_opt_mv 326.4 (p2, p1, m1, m2: 375.0, 352.2, 322.2, 330.0), linearity_pct -9.18, noise_estimate_mv 2.29, comparison_noise_pct 0.99, decision_errors 2 (dv_opt_held_m2_trial_mv 1.94, dv_m2_held_opt_trial_mv 1.07, both of the right sign), dv_same_code_mv -1.13 and carry_32_pct, carry_16_pct 6.8 and 13.9. Two mismatch samples at slow were run (`signoff sim -j 1 --samples 2 signoff/frontend.toml detlatch --corner slow`, which also repeated the nominal run with the same figures). They gave preamp_gain 3.66 and 3.35, reading_opt_mv 196.1 and 275.0 (reading_start_mv 198.7 and 316.8), decision_errors 2 in each, dv_opt_held_m2_trial_mv 4.59 and 3.23, dv_m2_held_opt_trial_mv 2.57 and 0.72, and dv_same_code_mv -2.97 and -4.07. The testbench does not compute the noise estimate for a mismatch sample.
+The figures come from commit f9e15a8 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`). The dv figures are V_A - V_B just before the strobe of the trial. fast was not run. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
 
 The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the slow run above, repeated with a per-device summary at 10 MHz. The preamplifier's tail bias, which gave most of the noise before the replica followed the common mode, is now 2 % of it.
 
@@ -85,7 +86,7 @@ The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed bel
 
 ## Noise estimate
 
-ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 2 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted. GR floats between auto-zeroes as GP and GN do, so its hold through 1 Gohm stands for the same floating node and the method did not change when the replica's DC hold was replaced by the coupling. The breakdown shows noise from RSP and RSN, so the rppd resistors are counted.
+ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 3 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted. GP, GN and GR keep their 3 kohm to VBS in the copy, so the 1 Gohm holds change nothing there, and only the cell's gate is set by its hold. The breakdown shows noise from RSP and RSN, so the rppd resistors are counted.
 
 Noise near 3 GHz at the squarer gates beats with the tone into the reading, and .noise at the operating point cannot show that. For a square law, the rms of that term over a window T is 2 sqrt(S_g / T) / a_g times the signal part of the reading, with S_g the differential noise density at the gates near 3 GHz (from a second .noise) and a_g the tone's differential amplitude at the gates (the .ac gain at the optimum times the sweep's LNTA output). The signal part of the optimum's reading is found from START's and the optimum's readings against their detected power in the sweep. The estimate is the root sum of squares of the two terms, and comparison_noise_pct is sqrt(2) times the estimate over the optimum's reading.
 
