@@ -12,7 +12,7 @@ cal_search steps the notch bank to the code of least detected third-harmonic out
 | start_code[5:0] | in | START, the first code measured |
 | cmp | in | latch result, 1 when V_A was below V_B at the strobe |
 | code[5:0] | out | bank code |
-| clamp | out | clamps the bank's switch midpoints to VSS while the code changes |
+| clamp | out | clamps the bank's switch midpoints to VSS while the code changes, and mutes the detector's squarer |
 | det_rst | out | resets the selected capacitor |
 | det_int | out | integrates the detector current on the selected capacitor |
 | det_sel | out | selects C_A (0) or C_B (1) |

@@ -6,7 +6,7 @@ The detector squares the differential 3 f_LO voltage at the LNTA output and inte
 
 The preamplifier has two tailed NMOS stages with rppd loads, each with cascodes that keep the Miller load off its inputs. The first stage is AC-coupled to the LNTA output through 384 fF and biased from VBA through 5 kohm. VBA is the gate of a replica of the input devices standing on 2.3 kohm, so each tail sees about 0.23 V. The tails reject the 3 f_LO common mode that the bank's parasitics make. The second stage is AC-coupled to the first in the same way, and it drives the squarer through 200 fF.
 
-The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing, and it also follows the common mode of the gates with the whole quad's transconductance. The replica quad has four identical units on GR, which takes the same common mode. Each second-stage output drives GR through its own 10 kohm rppd (RSP, RSN) and a capacitor equal to the squarer's coupling capacitor, and GR carries the load of GP and GN together (four units, two gate switches and twice the wire load). The two coupling ratios therefore match, and the differential signal cancels on GR. Each gate also goes to VBS through 3 kohm (GR through two, for its double load), a high-pass near 230 MHz. The squarer responds to a differential DC voltage at its gates as it does to the tone, and the preamplifier passes the slow differential steps that the LNTA's output makes when the bank's clamp opens, so these resistors keep them out (see the failure note on the clamp's disturbance of the detector). GR is a virtual ground for the differential signal, so without the resistors each output would carry the whole replica capacitor at 3 GHz (see the failure note on the replica coupling load).
+The squarer is a quad of four NMOS units (6 um / 0.13 um) in moderate inversion, two on each gate node (GP and GN), with their drains joined. Its summed current rises with the square of the differential swing, and it also follows the common mode of the gates with the whole quad's transconductance. The replica quad has four identical units on GR, which takes the same common mode. Each second-stage output drives GR through its own 10 kohm rppd (RSP, RSN) and a capacitor equal to the squarer's coupling capacitor, and GR carries the load of GP and GN together (four units, two gate switches and twice the wire load). The two coupling ratios therefore match, and the differential signal cancels on GR. GR is a virtual ground for the differential signal, so without the resistors each output would carry the whole replica capacitor at 3 GHz (see the failure note on the replica coupling load). Each gate also goes to VBS through 3 kohm (GR through two, for its double load), a high-pass near 230 MHz. The squarer responds to a differential DC voltage at its gates as it does to the tone, and the preamplifier passes the slow differential steps that the LNTA's output makes when the bank's clamp opens, so these resistors keep them out (see the failure note on the clamp's disturbance of the detector).
 
 Both quads drain through NMOS cascodes with the same gate bias, so their drain voltages match. The squarer current is mirrored by a PMOS mirror into the fold node XF. MPC cascodes the mirror output, and MPCS, with the same gate, holds the diode's drain at the output's level. The replica current is taken at XF directly, so the mirror's incremental gain must be one for a common-mode step to cancel (see the failure note on the mirror gain). XF also receives 20 uA from MPP and loses the replica current and the current of the auto-zero cell MK, which has its own cascode. The difference leaves XF through one of three PMOS steering cascodes, into C_A, into C_B or into the dump. The dump's cascode is a quarter of the width of the other two, so XF stays near its integration level while the dump carries only the auto-zero's residue. Every device that carries standing current at XF is cascoded, because the steering device carries only a few microamperes and its source impedance is tens of kilohm (see the failure note on the fold's conductance).
 
@@ -18,7 +18,7 @@ The cell stores the squarer's and replica's mismatch once per search on its 0.3 
 
 ## Integration and controls
 
-DET_RST clears the selected capacitor to VSS through a 4 um / 0.13 um switch, which clears 0.5 V within the 2.5 ns reset at slow. A half-width dummy on each capacitor, switched by the inverse of that capacitor's reset, takes back most of the switch's charge when it opens. DET_INT steers the fold current into the selected capacitor and otherwise into the dump, which a diode clamps while DET_AZ is low. DET_PRESET loads the capacitor that is not selected with VRNG through a transmission gate. Small CMOS gates inside the detector decode DET_SEL with each control, so each switch sees only its own capacitor's command.
+DET_RST clears the selected capacitor to VSS through a 4 um / 0.13 um switch, which clears 0.5 V within the 2.5 ns reset at slow. A half-width dummy on each capacitor, switched by the inverse of that capacitor's reset, takes back most of the switch's charge when it opens. DET_INT steers the fold current into the selected capacitor and otherwise into the dump, which a diode clamps while DET_AZ is low. While CLAMP is high outside the auto-zero, a switch empties the dump to VSS, so the level that the previous reading's current left there does not set XF for the next. DET_PRESET loads the capacitor that is not selected with VRNG through a transmission gate. Small CMOS gates inside the detector decode DET_SEL with each control, so each switch sees only its own capacitor's command.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -33,7 +33,7 @@ DET_RST clears the selected capacitor to VSS through a 4 um / 0.13 um switch, wh
 | VRNG | in | ranging level, the bias ladder's tap at 13/30 of VDD |
 | VA, VB | out | C_A and C_B, to the latch's INP and INN (CMP is 1 when V_A < V_B) |
 | IB | in | 20 uA sourced by the bias cell |
-| CLAMP | in | the bank's clamp; high turns on the first stage's commutating cascodes |
+| CLAMP | in | the bank's clamp. High turns on the first stage's commutating cascodes and empties the dump |
 
 ## Sequence
 
@@ -71,18 +71,18 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 
 The figures come from commit f9e15a8 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`). The dv figures are V_A - V_B just before the strobe of the trial. fast was not run. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
 
-The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the slow run above, repeated with a per-device summary at 10 MHz. The preamplifier's tail bias, which gave most of the noise before the replica followed the common mode, is now 2 % of it.
+The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the slow run above, repeated with a per-device summary at 10 MHz. The gate resistors set the gates' baseband noise, and in exchange they keep the noise of RSP and RSN, 41 % of the variance before they were added, off GR at low frequencies.
 
 | Contributor at 10 MHz, slow | pA/rtHz | Share of the variance |
 |---|---|---|
-| RSP and RSN (replica coupling resistors) | 7.42 | 41 % |
-| squarer mirror MPD, MPO | 5.12 | 19 % |
-| bias chain (MB, MBN, MPB, bias cell), about half of it through MPP | 4.95 | 18 % |
-| squarer and replica units | 4.56 | 15 % |
+| RHP, RHN, RHR1, RHR2 (gate resistors) | 6.60 | 40 % |
+| squarer mirror MPD, MPO | 5.16 | 25 % |
+| squarer and replica units | 4.75 | 21 % |
+| bias chain (MB, MBN, MPB, bias cell) | 2.99 | 8 % |
 | MPP | 1.88 | 3 % |
-| tail bias MTB, MPT | 1.59 | 2 % |
-| auto-zero cell MK | 1.35 | 1 % |
-| total | 11.63 | |
+| auto-zero cell MK | 1.33 | 2 % |
+| RSP and RSN | 0.41 | 0.2 % |
+| total | 10.39 | |
 
 ## Noise estimate
 
@@ -92,14 +92,16 @@ Noise near 3 GHz at the squarer gates beats with the tone into the reading, and 
 
 ## Limits
 
-The preamplifier's gain, the reading and the noise rows are met at slow and tt. The linearity, decision and carry rows are missed at both.
+At slow every detector row except the carry row is met. At tt the decision row is missed, and at slow_cold the carry row.
 
-The noise row compares the estimate with the optimum's whole reading, which also holds the current that keeps the steering device on and the excess of the first cycles described below. Against the part of the reading that grows with detected power (signal_opt_mv, 172 mV at slow) the comparison noise at slow is 1.9 %. That part is derived from two readings and the sweep, and at tt it came out at 61 mV of 389 mV, so it is a rough figure. The largest remaining contributor is the thermal noise of RSP and RSN, which reaches GR at about half its value and is not shared with the squarer gates. A smaller resistor lowers it but loads the outputs at 3 GHz, and 5 kohm gave about the same noise relative to the squared gain in the noise deck, 2 kohm more.
+At tt the readings of the codes below the swept optimum are lower than the optimum's, so the two decisions on that side are wrong, with V_A - V_B of -28.9 mV and -28.3 mV. The detector follows the LNTA here. In copies of the testbench's transient at tt with CLAMP held low, the LNTA's differential output at 3 GHz was 24.8 mV at code 27 against 27.1 mV at code 29, and the detector read 96 mV and 110 mV a cycle, while the .ac sweep puts code 27 9 % above code 29 in power. The transient's optimum at tt therefore lies at least two codes below the swept one, which is a matter of the LNTA and the bank under the large tone, or of the transient against .ac.
 
-With the NMOS-input latch, at slow the latch did not decide at the readings' levels. CMP stayed high after differences of +6.5 mV and +4.1 mV, the two decisions that need it low, and after +19.8 mV, and it was low after -7.2 mV, so it followed none of the small differences (see the failure note on the latch's input common mode). The PMOS-input latch that replaced it made all four decisions right in the same run at slow (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, with V_A - V_B of +1.90 mV and +0.89 mV on the two that failed before), and raised integrator_pf to 0.78 pF; linearity_pct read -8.9 % and the carry check 10.6 % in that run. At tt the readings of the code two below the optimum are lower than the optimum's, so the two decisions on that side are wrong in the readings themselves. In the two mismatch samples at slow the differences on that side were only 0.7 mV to 4.6 mV, against -3.0 mV and -4.1 mV between C_A and C_B on the same code, so those decisions would stay marginal with a working latch. The optimum's reading fell by 125 mV and 47 mV against the nominal run in the two samples, which points at the auto-zero's residue.
+The carry check at slow reads code 16 over a window of one cycle, because the window is scaled down by code 16's power. The reading after the step from 15 is 2.4 mV above the reading made right after the auto-zero, and in copies of the deck the first cycle of code 16 read 80.2, 80.3, 80.7 and 81.6 mV after the auto-zero and after codes 17, 16 and 15. Some state still carries the previous code's tone over the apply and settle cycles, and it was not found. Over four cycles the same step read 0.27 % apart. At slow_cold carry_32_pct is 1.30 % at a window of five cycles.
 
-In every evaluation the first cycles integrate more than the rest, by about 42 mV and 19 mV at slow and 110 mV and 33 mV at tt over steady increments of 32 mV and 118 mV a cycle. A transient of the detector alone at slow, driven from an ideal source at the optimum's swing with no bank, shows no such excess, only a first cycle 8 mV to 12 mV short. The excess matches the bank's clamp, which grounds the midpoints while it opens at the start of the window (see the failure note on the bank clamp release), and it sets linearity_pct (-8.5 % and -16.7 %) and most likely the wrong readings at tt. Note that the linearity figure reads the half-window point while the steering device still conducts, so its channel charge is counted there and not in the full reading.
+The first cycle of an evaluation still reads about 3 mV short at slow, which is most of what is left of linearity_pct. Note that the linearity figure reads the half-window point while the steering device still conducts, so the charge that follows the end of the integration is counted in the full reading only.
 
-START reads 394 mV at slow in eight cycles, against VRNG at 468 mV, since the preamplifier's gain rose with the longer loads. The twice-window reading reaches about 0.59 V at slow, at the edge of the steering cascodes' range, although its last cycles show no loss yet. At fast and slow_cold, which were not run, ranging may pick a shorter window.
+Each strobe during ranging lifts the capacitor being integrated by about 27 mV at slow (the latch's kickback on its lower input), so the ranging readings of START run higher than an evaluation of START would. signal_opt_mv, which the testbench derives from START's ranging reading and the optimum's reading, therefore comes out above the optimum's whole reading (453 mV against 247 mV at slow), and the noise estimate's mixed term, which scales with it, is overstated.
+
+The gate resistors cost about 15 % of the preamplifier's gain and add the largest share of the noise. The twice-window reading reaches about 0.49 V at slow, within the steering cascodes' range. fast was not run.
 
 One run of detlatch takes about 17 minutes of one core at slow, against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.

@@ -17,4 +17,4 @@ Both rows come from `signoff sim signoff/frontend.toml carry --corner slow` and 
 
 The fix did not mend the whole-circuit calibration at slow. `signoff sim signoff/frontend.toml frontend --corner slow` with the new timing measured START (29), lost at 30, won at 28 and lost at 27, as before, and left code 28 against the swept optimum 25 (cal_miss_codes 3). DONE rose 420.1 ns after CAL_EN at N = 8, and HRR3 at the code left was 26.6 dB. detlatch at slow (`signoff sim signoff/frontend.toml detlatch --corner slow`) still makes the two wrong decisions on the side two codes below the optimum. In both, V_A - V_B just before the strobe has the sign that the right answer needs (3.2 and 2.2 mV), so the latch decided against a difference of 2 to 3 mV. The same run reads the code one below the optimum lower than the optimum (213.7 against 216.8 mV), gives a linearity of -9.7 %, and its carry check still reads 21.2 % at 32 and 32.7 % at 16, although the carry bench puts the bank's midpoints within 0.4 mV of a settled bank. A copy of detlatch at slow with CLAMP held low and the timing otherwise unchanged (not kept) made the same two wrong decisions (3.7 and 1.1 mV before the strobe), read the code one below the optimum lower as well (157.5 against 159.8 mV), and read 21.0 % and 43.8 % in the carry check. The release of the clamp is therefore not the cause of these, and the failure note on calibration on the whole circuit carries the case on.
 
-The clamp pulse does disturb the detector, though. With the bank clamped, its branch is no longer a series LC, and an .ac run of the whole circuit at code 25 at slow (a throwaway deck built from detlatch's own static deck) gives 2.2 times the differential tone at the squarer's gates (1.04 against 0.47 V per volt of input). Against the run with CLAMP held low, every reading in detlatch at slow is 54.9 to 57.0 mV higher over the five codes read (216.8 against 159.8 mV at the optimum), and the linearity moves from +4.6 % to -9.7 %. The offset is common to every code to within a few percent of itself, but its spread is of the size of the difference between neighbouring codes near the optimum. Holding the squarer's inputs shorted while CLAMP is high, as in the auto-zero, or giving the detector longer to recover before DET_INT rises, are the two candidates, and neither has been tried.
+The clamp pulse does disturb the detector, though. With the bank clamped, its branch is no longer a series LC, and an .ac run of the whole circuit at code 25 at slow (a throwaway deck built from detlatch's own static deck) gives 2.2 times the differential tone at the squarer's gates (1.04 against 0.47 V per volt of input). Against the run with CLAMP held low, every reading in detlatch at slow is 54.9 to 57.0 mV higher over the five codes read (216.8 against 159.8 mV at the optimum), and the linearity moves from +4.6 % to -9.7 %. The offset is common to every code to within a few percent of itself, but its spread is of the size of the difference between neighbouring codes near the optimum. Holding the squarer's inputs shorted while CLAMP is high, as in the auto-zero, or giving the detector longer to recover before DET_INT rises, were the two candidates. The failure note on the clamp's disturbance of the detector carries the case on.

@@ -11,6 +11,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 | copy_switch_phases | Copy switch dummies switched while the path was still open |
 | detector_autozero_release | Auto-zero residue left by the gate switches |
 | detector_bias_settling | Squarer gate bias taken from IB |
+| detector_clamp_disturbance | Bank clamp disturbed the detector's first cycles |
 | detector_cascode_widths | Signal and replica cascodes of different finger width |
 | detector_common_mode_noise | Preamplifier common-mode noise on the floating squarer gates |
 | detector_dump_node | Dump node loaded the cascode bias |
