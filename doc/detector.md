@@ -52,26 +52,26 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 | swept_optimum (start_code) | | 25 (29) | 29 (33) |
 | n_window | 1 to 8 | 8 | 3 |
 | preamp_gain | at least 2 | 3.26 | 4.70 |
-| reading_start_mv | below VRNG | 438.0 | 513.8 |
-| reading_opt_mv | at least 150 | 247.8 | 311.0 |
-| reading_p2_mv, reading_p1_mv | | 287.8, 266.1 | 381.1, 344.3 |
-| reading_m1_mv, reading_m2_mv | | 244.3, 249.8 | 291.2, 278.7 |
-| linearity_pct | within 2 | 1.47 | -0.05 |
-| signal_opt_mv | | 452.4 | 275.2 |
+| reading_start_mv | below VRNG | 437.8 | 513.0 |
+| reading_opt_mv | at least 150 | 247.3 | 310.3 |
+| reading_p2_mv, reading_p1_mv | | 287.2, 265.6 | 380.3, 343.7 |
+| reading_m1_mv, reading_m2_mv | | 243.8, 249.4 | 290.5, 278.1 |
+| linearity_pct | within 2 | 1.54 | 0.05 |
+| signal_opt_mv | | 453.1 | 275.2 |
 | noise_squarer_mv, noise_mixed_mv | | 1.87, 0.97 | 1.37, 0.65 |
 | noise_estimate_mv | | 2.11 | 1.52 |
 | comparison_noise_pct | at most 1.3 | 1.20 | 0.69 |
 | decision_errors | 0 | 0 | 2 |
-| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -38.4, -38.3 | -63.8, -65.0 |
-| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 1.85, 2.06 | -28.9, -28.3 |
-| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.37 | 4.93 |
-| carry_32_pct, carry_16_pct | within 1 | -0.60, 3.57 | -0.43, -0.84 |
+| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -38.4, -38.2 | -63.8, -64.9 |
+| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 1.89, 2.03 | -28.8, -28.3 |
+| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.36 | 4.96 |
+| carry_32_pct, carry_16_pct | within 1 | -0.72, 2.75 | -0.45, -0.95 |
 | det_ma | | 1.78 | 2.38 |
 | integrator_pf (C_A with the latch and wiring) | | 0.79 | 0.73 |
 
-The figures come from commit f9e15a8 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`). The dv figures are V_A - V_B just before the strobe of the trial. fast was not run. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
+The figures come from commit 4500460 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`). The dv figures are V_A - V_B just before the strobe of the trial. At slow_cold the same command on commit f9e15a8, which lacks only the switch that empties the dump, gave n_window 5, preamp_gain 3.78, reading_opt_mv 362.4, linearity_pct -1.79, comparison_noise_pct 0.61, no wrong decision (dv_opt_held_m2_trial_mv 9.40, dv_m2_held_opt_trial_mv 11.04) and carry_32_pct, carry_16_pct 1.30 and 0.78. fast was not run. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
 
-The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the slow run above, repeated with a per-device summary at 10 MHz. The gate resistors set the gates' baseband noise, and in exchange they keep the noise of RSP and RSN, 41 % of the variance before they were added, off GR at low frequencies.
+The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the same command at slow on commit f9e15a8, repeated with a per-device summary at 10 MHz. The gate resistors set the gates' baseband noise, and in exchange they keep the noise of RSP and RSN, 41 % of the variance before they were added, off GR at low frequencies.
 
 | Contributor at 10 MHz, slow | pA/rtHz | Share of the variance |
 |---|---|---|
@@ -100,7 +100,7 @@ The carry check at slow reads code 16 over a window of one cycle, because the wi
 
 The first cycle of an evaluation still reads about 3 mV short at slow, which is most of what is left of linearity_pct. Note that the linearity figure reads the half-window point while the steering device still conducts, so the charge that follows the end of the integration is counted in the full reading only.
 
-Each strobe during ranging lifts the capacitor being integrated by about 27 mV at slow (the latch's kickback on its lower input), so the ranging readings of START run higher than an evaluation of START would. signal_opt_mv, which the testbench derives from START's ranging reading and the optimum's reading, therefore comes out above the optimum's whole reading (453 mV against 247 mV at slow), and the noise estimate's mixed term, which scales with it, is overstated.
+Each ranging count at slow adds 57.5 mV, against about 41 mV that one cycle of START should give (the optimum's steady 30.9 mV scaled by the sweep's power ratio for its signal part), so the ranging readings of START run higher than an evaluation of START would. The strobe between the counts, whose kickback lifts the lower input to about 0.39 V, is the likely cause, and it was not separated. signal_opt_mv, which the testbench derives from START's ranging reading and the optimum's reading, therefore comes out above the optimum's whole reading (453 mV against 247 mV at slow), and the noise estimate's mixed term, which scales with it, is overstated.
 
 The gate resistors cost about 15 % of the preamplifier's gain and add the largest share of the noise. The twice-window reading reaches about 0.49 V at slow, within the steering cascodes' range. fast was not run.
 
