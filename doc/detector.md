@@ -47,29 +47,29 @@ The reset level is VSS. The steering cascodes stay in saturation while the capac
 
 From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CORNER`, one sample at each corner. The testbench instantiates the whole top level with the TIAs, the bond wire (1.5 nH) and the calibration tone (150 mV peak differential at 3 GHz), with the LO held low. It finds the swept optimum by an .ac sweep of all 64 codes in the same circuit, then runs one transient that starts from the operating point with DET_AZ high, so the warm-up is not simulated. The controls come from PWL sources through the kit's buffers on a 200 MHz grid. After ranging, the transient stops, the schedule for the window that ranging picked replaces the sources, and the transient resumes. The four decisions compare the optimum with the codes two above and two below, each code once held and once on trial. The carry runs start with the bank settled at 32 and at 16, read that code, then the code below it, then the code again.
 
-| Figure | Target | slow | tt |
-|---|---|---|---|
-| swept_optimum (start_code) | | 25 (29) | 29 (33) |
-| n_window | 1 to 8 | 8 | 3 |
-| preamp_gain | at least 2 | 3.26 | 4.70 |
-| reading_start_mv | below VRNG | 437.8 | 513.0 |
-| reading_opt_mv | at least 150 | 247.3 | 310.3 |
-| reading_p2_mv, reading_p1_mv | | 287.2, 265.6 | 380.3, 343.7 |
-| reading_m1_mv, reading_m2_mv | | 243.8, 249.4 | 290.5, 278.1 |
-| linearity_pct | within 2 | 1.54 | 0.05 |
-| signal_opt_mv | | 453.1 | 275.2 |
-| noise_squarer_mv, noise_mixed_mv | | 1.87, 0.97 | 1.37, 0.65 |
-| noise_estimate_mv | | 2.11 | 1.52 |
-| comparison_noise_pct | at most 1.3 | 1.20 | 0.69 |
-| decision_errors | 0 | 0 | 2 |
-| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -38.4, -38.2 | -63.8, -64.9 |
-| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 1.89, 2.03 | -28.8, -28.3 |
-| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.36 | 4.96 |
-| carry_32_pct, carry_16_pct | within 1 | -0.72, 2.75 | -0.45, -0.95 |
-| det_ma | | 1.78 | 2.38 |
-| integrator_pf (C_A with the latch and wiring) | | 0.79 | 0.73 |
+| Figure | Target | slow | tt | slow_cold | fast |
+|---|---|---|---|---|---|
+| swept_optimum (start_code) | | 25 (29) | 29 (33) | 25 (29) | 32 (36) |
+| n_window | 1 to 8 | 8 | 3 | 5 | 1 |
+| preamp_gain | at least 2 | 3.26 | 4.70 | 3.78 | 5.16 |
+| reading_start_mv | below VRNG | 437.8 | 513.0 | 593.9 | 321.0 |
+| reading_opt_mv | at least 150 | 247.3 | 310.3 | 346.8 | 243.5 |
+| reading_p2_mv, reading_p1_mv | | 287.2, 265.6 | 380.3, 343.7 | 418.7, 378.0 | 280.2, 254.6 |
+| reading_m1_mv, reading_m2_mv | | 243.8, 249.4 | 290.5, 278.1 | 341.7, 357.8 | 219.9, 222.8 |
+| linearity_pct | within 2 | 1.54 | 0.05 | 0.31 | -1.23 |
+| signal_opt_mv | | 453.1 | 275.2 | 557.7 | 150.9 |
+| noise_squarer_mv, noise_mixed_mv | | 1.87, 0.97 | 1.37, 0.65 | 1.30, 0.93 | 0.84, 0.41 |
+| noise_estimate_mv | | 2.11 | 1.52 | 1.59 | 0.93 |
+| comparison_noise_pct | at most 1.3 | 1.20 | 0.69 | 0.65 | 0.54 |
+| decision_errors | 0 | 0 | 2 | 0 | 2 |
+| dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv (CMP should be 1) | below 0 | -38.4, -38.2 | -63.8, -64.9 | -66.8, -69.6 | -20.8, -20.1 |
+| dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv (CMP should be 0) | above 0 | 1.89, 2.03 | -28.8, -28.3 | 10.70, 11.26 | -17.7, -17.5 |
+| dv_same_code_mv (the optimum on C_A against the optimum on C_B) | near 0 | -0.36 | 4.96 | 0.08 | 16.38 |
+| carry_32_pct, carry_16_pct | within 1 | -0.72, 2.75 | -0.45, -0.95 | -0.73, -0.75 | -0.06, -0.68 |
+| det_ma | | 1.78 | 2.38 | 1.49 | 3.06 |
+| integrator_pf (C_A with the latch and wiring) | | 0.79 | 0.73 | 0.78 | 0.68 |
 
-The figures come from commit 4500460 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`). The dv figures are V_A - V_B just before the strobe of the trial. At slow_cold the same command on commit f9e15a8, which lacks only the switch that empties the dump, gave n_window 5, preamp_gain 3.78, reading_opt_mv 362.4, linearity_pct -1.79, comparison_noise_pct 0.61, no wrong decision (dv_opt_held_m2_trial_mv 9.40, dv_m2_held_opt_trial_mv 11.04) and carry_32_pct, carry_16_pct 1.30 and 0.78. fast was not run. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
+The slow and tt figures come from commit 4500460 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`), the slow_cold and fast figures from the same command on commit cb08564, whose netlists are the same. The dv figures are V_A - V_B just before the strobe of the trial. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
 
 The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the same command at slow on commit f9e15a8, repeated with a per-device summary at 10 MHz. The gate resistors set the gates' baseband noise, and in exchange they keep the noise of RSP and RSN, 41 % of the variance before they were added, off GR at low frequencies.
 
@@ -92,16 +92,16 @@ Noise near 3 GHz at the squarer gates beats with the tone into the reading, and 
 
 ## Limits
 
-At slow every detector row except the carry row is met. At tt the decision row is missed, and at slow_cold the carry row.
+Every detector row is met at slow_cold, and every one but the carry row at slow. At tt and fast the decision row is missed.
 
-At tt the readings of the codes below the swept optimum are lower than the optimum's, so the two decisions on that side are wrong, with V_A - V_B of -28.9 mV and -28.3 mV. The detector follows the LNTA here. In copies of the testbench's transient at tt with CLAMP held low, the LNTA's differential output at 3 GHz was 24.8 mV at code 27 against 27.1 mV at code 29, and the detector read 96 mV and 110 mV a cycle, while the .ac sweep puts code 27 9 % above code 29 in power. The transient's optimum at tt therefore lies at least two codes below the swept one, which is a matter of the LNTA and the bank under the large tone, or of the transient against .ac.
+At tt the readings of the codes below the swept optimum are lower than the optimum's, so the two decisions on that side are wrong, with V_A - V_B of -28.9 mV and -28.3 mV. The detector follows the LNTA here. In copies of the testbench's transient at tt with CLAMP held low, the LNTA's differential output at 3 GHz was 24.8 mV at code 27 against 27.1 mV at code 29, and the detector read 96 mV and 110 mV a cycle, while the .ac sweep puts code 27 9 % above code 29 in power. The transient's optimum at tt therefore lies at least two codes below the swept one, which is a matter of the LNTA and the bank under the large tone, or of the transient against .ac. fast shows the same pattern (the code two below reads lower by 17.5 mV and 17.7 mV) with a window of one cycle, and there the optimum on C_A and on C_B also read 16.4 mV apart, which was not looked into.
 
-The carry check at slow reads code 16 over a window of one cycle, because the window is scaled down by code 16's power. The reading after the step from 15 is 2.4 mV above the reading made right after the auto-zero, and in copies of the deck the first cycle of code 16 read 80.2, 80.3, 80.7 and 81.6 mV after the auto-zero and after codes 17, 16 and 15. Some state still carries the previous code's tone over the apply and settle cycles, and it was not found. Over four cycles the same step read 0.27 % apart. At slow_cold carry_32_pct is 1.30 % at a window of five cycles.
+The carry check at slow reads code 16 over a window of one cycle, because the window is scaled down by code 16's power. The reading after the step from 15 is 2.4 mV above the reading made right after the auto-zero, and in copies of the deck the first cycle of code 16 read 80.2, 80.3, 80.7 and 81.6 mV after the auto-zero and after codes 17, 16 and 15. Some state still carries the previous code's tone over the apply and settle cycles, and it was not found. Over four cycles the same step read 0.27 % apart.
 
 The first cycle of an evaluation still reads about 3 mV short at slow, which is most of what is left of linearity_pct. Note that the linearity figure reads the half-window point while the steering device still conducts, so the charge that follows the end of the integration is counted in the full reading only.
 
 Each ranging count at slow adds 57.5 mV, against about 41 mV that one cycle of START should give (the optimum's steady 30.9 mV scaled by the sweep's power ratio for its signal part), so the ranging readings of START run higher than an evaluation of START would. The strobe between the counts, whose kickback lifts the lower input to about 0.39 V, is the likely cause, and it was not separated. signal_opt_mv, which the testbench derives from START's ranging reading and the optimum's reading, therefore comes out above the optimum's whole reading (453 mV against 247 mV at slow), and the noise estimate's mixed term, which scales with it, is overstated.
 
-The gate resistors cost about 15 % of the preamplifier's gain and add the largest share of the noise. The twice-window reading reaches about 0.49 V at slow, within the steering cascodes' range. fast was not run.
+The gate resistors cost about 15 % of the preamplifier's gain and add the largest share of the noise. The twice-window reading reaches about 0.49 V at slow, within the steering cascodes' range.
 
-One run of detlatch takes about 17 minutes of one core at slow, against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.
+One run of detlatch takes 11 to 13 minutes of one core at slow, tt and slow_cold (the runs above, two at a time), against the three minutes that the benches' budget allows. The whole-circuit transient runs near 0.6 s per simulated nanosecond, and the sequence needs about 130 cycles at N = 8.

@@ -59,9 +59,11 @@ With the dummies (commit f9e15a8) the first cycle at slow read 27.7 mV against a
 | slow_cold | f9e15a8 | -1.79 | 0 | 1.30, 0.78 | 0.609 | 362.4 |
 | slow | 4500460 (dump emptied) | 1.54 | 0 | -0.72, 2.75 | 1.204 | 247.3 |
 | tt | 4500460 | 0.05 | 2 | -0.45, -0.95 | 0.692 | 310.3 |
+| slow_cold | cb08564 (same netlists) | 0.31 | 0 | -0.73, -0.75 | 0.649 | 346.8 |
+| fast | cb08564 | -1.23 | 2 | -0.06, -0.68 | 0.542 | 243.5 |
 
 ## Left open
 
-The carry check at slow (2.75 %) and at slow_cold (1.30 %) is still missed. At slow the rest of the first cycle's dependence on the previous code was not traced. At tt the two decisions on the side below the optimum are wrong because the LNTA's own 3 GHz output in the transient is lower at code 27 than at code 29 (24.8 mV against 27.1 mV with CLAMP held low), against the .ac sweep, so the detector reads what the LNTA gives.
+The carry check at slow (2.75 %) is still missed. The rest of the first cycle's dependence on the previous code was not traced. At tt the two decisions on the side below the optimum are wrong because the LNTA's own 3 GHz output in the transient is lower at code 27 than at code 29 (24.8 mV against 27.1 mV with CLAMP held low), against the .ac sweep, so the detector reads what the LNTA gives. fast shows the same pattern with a window of one cycle.
 
 The noise row is met, but its estimate is overstated. Each ranging count at slow adds 57.5 mV, against about 41 mV that one cycle of START should give (the optimum's steady 30.9 mV scaled by the sweep's power ratio for its signal part), so START's ranging reading runs higher than an evaluation of START would. The strobe between the counts, whose kickback lifts the lower input to about 0.39 V, is the likely cause, and it was not separated. The testbench derives the signal part of the optimum's reading from START's ranging reading, and it came out at 453 mV against a whole reading of 247 mV at slow. Before the fix the clamp's excess in the evaluations hid this.
