@@ -19,9 +19,9 @@ Each row is one copy of the deck at slow (code 25, two evaluations of the optimu
 | Change | First increments, mV | Result |
 |---|---|---|
 | none | 71.9, 41.8, 31.8, 30.1 | the case above |
-| commutating cascodes on while CLAMP is high | 18.8, 32.1, 31.7, 30.2 | excess gone; the reset residue then showed as a deficit |
+| commutating cascodes on while CLAMP is high | 18.8, 32.1, 31.7, 30.2 | excess gone, and the reset residue then showed as a deficit |
 | the same, preamplifier input bias 5 kohm down to about 600 ohm | 2.4, 17.1, 17.6, 17.6 | the step no longer reached the gates, but the bias resistors loaded the LNTA and the steady increment fell to 17.6 mV |
-| commutation while CLAMP or DET_RST is high, 4 um / 0.13 um reset | 13.0, 31.0, 30.9, 30.0 | the first stage's input still held -9 mV of the step when the commutation ended, and the gates saw -67 mV after it; XF started 90 mV below its level |
+| commutation while CLAMP or DET_RST is high, 4 um / 0.13 um reset | 13.0, 31.0, 30.9, 30.0 | the first stage's input still held -9 mV of the step when the commutation ended, and the gates saw -67 mV after it. XF started 90 mV below its level |
 | the same with CLAMP in the apply cycle only and DET_RST for the whole settle cycle | 8.0, 28.5, 29.9, 29.8 | worse, XF longer without the tone |
 | commutation while CLAMP is high, 4 um / 0.13 um reset | 23.5, 32.1, 31.6, 30.2 | kept (commit 9e6a5d3) |
 | the same, 3 kohm from each squarer gate to VBS | 13.5, 28.2, 28.3, 28.3 | the step's tail gone, but the first cycle 15 mV short (XF 30 mV below its level at the start and the reset switch's charge) |
