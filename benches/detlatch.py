@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from dolmen import measure, spice
-from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, Corner, bond_wire, code_sources, input_resistors,
+from dolmen.bench import (CAL_AMPLITUDE, CAL_TONE, STEP_CAP, Corner, bond_wire, code_sources, input_resistors,
                           lo_held_low, nodesets, preamble, supplies, top)
 
 INDUCTANCE = 1.5e-9
@@ -17,7 +17,7 @@ EDGE = 30e-12
 MAX_WINDOW = 8
 AZ_CYCLES = 3
 STEP = "10p"
-MAX_STEP = "25p"
+MAX_STEP = f"{STEP_CAP * 1e12:g}p"
 CONTROLS = ("clamp", "drst", "dint", "dsel", "dpreset", "daz", "dstrobe")
 DETECTOR = "xfe.xdetector"
 

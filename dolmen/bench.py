@@ -5,8 +5,9 @@ from pathlib import Path
 
 from dolmen import spice
 
-# the largest step of a whole-circuit transient, a twelfth of a 3 GHz period
-STEP_CAP = 25e-12
+# The trapezoidal rule moves an LC resonance with the square of the step, and at 25 ps the
+# notch of the transient sat about two codes below the .ac sweep's, so the cap is 12.5 ps.
+STEP_CAP = 12.5e-12
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -23,3 +23,20 @@ The 5 ps run at slow was repeated on commit 05494ad with the bench's time-out ra
 | power_mw | 12.070 | 12.069 |
 
 At 5 ps the search lost the trials at 30 and at 28 and kept START, where at 25 ps it won at 28. The decisions of that detector therefore changed with the simulator's time points, which fits readings that differ between neighbouring codes by less than the transient's error at 25 ps. HRR3 and the conversion gain at each cap are read at a different code, so they are not a comparison of the cap alone. The step cap is not settled for the calibration: a detector whose readings differ between codes by more than the few percent that the 25 ps transient moves them is needed before the decisions can be trusted at that cap.
+
+## Frequency warping at 25 ps
+
+Case: with the detector of the clamp fix (see the failure note on the clamp's disturbance), detlatch at tt read the codes one and two below the swept optimum lower than the optimum (291 and 278 mV against 310 mV at code 29), so both decisions on that side were wrong. The .ac sweep of the same circuit puts code 27 about 9 % higher in power than code 29. The same pattern shows at fast.
+
+Cause: the trapezoidal rule at a fixed step h makes a continuous LC resonance at ω0 ring at (2/h) atan(ω0 h / 2) instead. At h = 25 ps and 3 GHz the notch of the simulated circuit lies where the real one would need about 3.7 % less capacitance, which is about 1.7 codes of the bank (40 fF a code), so the transient's optimum sits below the .ac one. The shift goes with h squared. The LNTA, bond wire, bank and detector of the caltone deck at tt (netlists of the CI run on commit dcfe669), driven with the 150 mV calibration tone and read over 30 to 50 ns of a 50 ns transient, show it at codes 27, 29 and 31. The .ac column is the differential output per volt of input.
+
+| Codes 27, 29, 31 | Output at 3 GHz |
+|---|---|
+| .ac | 160.4, 153.4, 167.7 mV/V |
+| transient, simulator's own steps | 26.17, 25.16, 27.47 mV |
+| transient, 10 ps cap | 25.87, 25.23, 27.81 mV |
+| transient, 25 ps cap | 24.52, 26.46, 30.68 mV |
+
+At 25 ps code 27 is the lowest of the three, while the others agree with the .ac sweep that the optimum lies between 28 and 29.
+
+Fix: the whole-circuit transients of frontend and detlatch are capped at 12.5 ps, where the shift is a quarter of that at 25 ps (about 0.4 code).
