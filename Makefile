@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TOP ?= core
 
-.PHONY: all netlist cosim typ corners test frontend-mc detlatch-mc crossings signoff layout lvs-netlist pex layout-png model mc cal datasheet clean
+.PHONY: all netlist cosim typ corners test frontend-mc detlatch-mc crossings signoff layout lvs-netlist pex pex-merged layout-png model mc cal datasheet clean
 
 all: netlist cosim
 
@@ -36,14 +36,14 @@ build/cosim/frontend_cosim.so: rtl/cal_search.sv benches/frontend_cosim.sv
 	    ngspice -b vlnggen ../../../benches/frontend_cosim.sv ../../../rtl/cal_search.sv > vlnggen.log 2>&1
 	mv build/cosim/frontend/.so $@
 
-typ: all
+typ: all pex-merged
 	signoff sim $(CONFIG) frontend --corner tt
 
-corners: all
+corners: all pex-merged
 	for corner in tt slow slow_cold fast; do signoff sim $(CONFIG) frontend --corner $$corner || exit 1; done
 
 # both configurations run at once; the core's log is printed after the front end's
-test: all layout lvs-netlist
+test: all layout lvs-netlist pex-merged
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	    signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
@@ -52,19 +52,20 @@ test: all layout lvs-netlist
 	    cat build/core_signoff.log; \
 	    echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# outside CI: the whole circuit over three mismatch samples at slow, and the block benches at the crossings
-frontend-mc: all
-	signoff sim benches/frontend_mc.toml frontend --corner slow --samples 3 --out build/signoff/frontend_mc
+# outside CI: the whole circuit over three mismatch samples at slow, and the block benches at the crossings;
+# the mismatch runs take the core's schematic, since the merged netlist shares one draw per group
+frontend-mc: all pex-merged
+	signoff sim benches/frontend_mc.toml frontend --schematic --corner slow --samples 3 --out build/signoff/frontend_mc
 
-detlatch-mc: all
-	signoff sim benches/detlatch_mc.toml detlatch --corner slow --samples 20 --out build/signoff/detlatch_mc
+detlatch-mc: all pex-merged
+	signoff sim benches/detlatch_mc.toml detlatch --schematic --corner slow --samples 20 --out build/signoff/detlatch_mc
 
 CROSSING_BENCHES := notch capbank carry caltone lnta_noise loops mixer_ron latch
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 	    --corner fast_hot_low,slow_passives_low,fast_passives_high --out build/signoff/crossings
 
-signoff: all
+signoff: all pex-merged
 	signoff run $(CONFIG)
 
 layout: build/layout/$(LAYOUT_TOP).gds
@@ -86,6 +87,10 @@ build/lvs/%.spice: build/xschem/%.spice
 
 pex: build/layout/core.gds $(CELLS:%=build/lvs/%.spice) netlist
 	signoff extract signoff/core.toml core
+
+# the whole-circuit benches simulate the extraction with its parallel fingers and MIM units merged
+pex-merged: pex
+	$(PYTHON) tools/merge_parallel.py build/extracted/core.spice build/extracted/core_merged.spice
 
 layout-png: build/layout/core.gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/core.gds doc/core_layout.png 600

@@ -21,8 +21,7 @@ xbuf_strobe strobe DSTROBE VDD VSS sg13g2_buf_2
 
 * signal path
 xbias VDD VSS IREF VDD ib_lnta ib_ota_i ib_ota_q ib_det vcm vmid vrng bias
-xlnta VDD VSS INP INN outp outn BWP xn ib_lnta vmid lnta
-xbank VDD VSS BWN xn d0 d1 d2 d3 d4 d5 bank_clamp capbank
+xcore VDD VSS INP INN outp outn BWP BWN ib_lnta vmid d0 d1 d2 d3 d4 d5 bank_clamp core
 xmixer VSS outp outn LO0 LO90 LO180 LO270 bip bin bqp bqn vcm mixer
 xtia_i VDD VSS bip bin OUTIP OUTIN vcm ib_ota_i tia
 xtia_q VDD VSS bqp bqn OUTQP OUTQN vcm ib_ota_q tia
@@ -35,9 +34,6 @@ xlatch VDD VSS va vb strobe CMP strongarm
 * the RF pair runs about 150 um to the mixer and detector
 xw_outp outp VSS cparasitic c=25f
 xw_outn outn VSS cparasitic c=25f
-xw_bwp BWP VSS cparasitic c=15f
-xw_bwn BWN VSS cparasitic c=15f
-xw_xn xn VSS cparasitic c=15f
 xw_bip bip VSS cparasitic c=20f
 xw_bin bin VSS cparasitic c=20f
 xw_bqp bqp VSS cparasitic c=20f
