@@ -66,7 +66,7 @@ The table holds every row at every corner from the whole CI run (`.ci/run`, whic
 | latch_glitches | at most 0 | count | 0 | 0 | 0 | 0 |
 | detector_carry | at most 1 | % | 2.103 | 10.62 | 4.992 | 2.063 |
 
-The drawn core, in the same run (`signoff run signoff/core.toml`): zero DRC errors, an LVS match, and core_hrr3_estimate (the extracted core alone behind the 1.5 nH bond wire, outputs at ac ground, at least 24 dB) of 25.21, 24.48, 24.50 and 25.63 dB at tt, slow, slow_cold and fast. The whole-circuit benches do not simulate the extracted core yet (see the failure note on the extracted core's run time).
+The drawn core, in the same run (`signoff run signoff/core.toml`): zero DRC errors, an LVS match, and core_hrr3_estimate (the extracted core alone behind the 1.5 nH bond wire, outputs at ac ground, at least 24 dB) of 25.21, 24.48, 24.50 and 25.63 dB at tt, slow, slow_cold and fast. The whole-circuit benches (frontend, gainloss and detlatch) simulate the extracted core, from Magic's netlist with its parallel fingers and MIM units merged (`make pex-merged`), with the schematics of the other blocks, while the block benches keep the schematics and the mismatch runs (`make frontend-mc`, `make detlatch-mc`) the core's schematic (see the failure note on the extracted core's run time). The figures in the table above are from the schematics, before that change.
 
 The code over the calibration and the I output at tt are in doc/calibration.png, and the detected output over the codes at tt in doc/notch_sweep.png, both drawn by tools/plots.py from the frontend run at tt of the same CI run. The short spike on the code at the 32 to 31 step is the skew of the six pin buffers, which the settle cycle absorbs (doc/calibration_logic.md). The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the block benches' runs at the crossings of the operating ranges in doc/crossings.md.
 
@@ -112,6 +112,7 @@ Every command needs the tools listed below on the PATH and the PDK under `PDK_RO
 | `make test` | the continuous-integration check: the project's own tests, then `signoff run` on signoff/core.toml and signoff/frontend.toml, then the open-items list |
 | `make layout` | draws the core (LNTA, bank and branch) with layout/core.tcl into build/layout/core.gds and prints the branch routes' resistance |
 | `make pex` | extracts the drawn core (capacitance only) through `signoff extract` |
+| `make pex-merged` | extracts the core afresh and writes build/extracted/core_merged.spice, the netlist that the whole-circuit benches simulate |
 | `make layout-png` | writes doc/core_layout.png from the drawn core |
 | `make frontend-mc` | outside CI: the whole-circuit bench at slow over three fixed-seed mismatch samples |
 | `make detlatch-mc` | outside CI: the detector's decisions at slow over 20 fixed-seed mismatch samples |
@@ -135,4 +136,4 @@ Other tools: ngspice 45 with XSPICE d_cosim, xschem, Magic with the kit's techno
 | doc/ | design notes, the design review table, the layout picture and one note for each design failure (index in doc/failures.md) |
 | signoff/ | the two sign-off configurations, the locked limits and the open-items list |
 
-The leaf schematics place every device on a grid and connect it by a net label on each pin, with the reason for its size in a text beside it. They were first laid out by short scripts that are not kept, and they are maintained as schematics. tools/ holds the generators of committed files: plots.py (the PNG plots in doc/), layout_png.py (doc/core_layout.png), results_table.py (the table above) and extblock.py, which adds the kit's resistor marker layer to the GDS that Magic writes.
+The leaf schematics place every device on a grid and connect it by a net label on each pin, with the reason for its size in a text beside it. They were first laid out by short scripts that are not kept, and they are maintained as schematics. tools/ holds the generators of committed files: plots.py (the PNG plots in doc/), layout_png.py (doc/core_layout.png), results_table.py (the table above) and extblock.py, which adds the kit's resistor marker layer to the GDS that Magic writes. merge_parallel.py writes the merged netlist of the extracted core into build/.
