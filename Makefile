@@ -52,8 +52,8 @@ test: all layout lvs-netlist pex-merged
 	    cat build/core_signoff.log; \
 	    echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# outside CI: the whole circuit over three mismatch samples at slow, and the block benches at the crossings;
-# the mismatch runs take the core's schematic, since the merged netlist shares one draw per group
+# outside CI: the whole circuit over three mismatch samples at slow, and the block benches at the crossings
+# the mismatch runs take the core's schematic, because a merged group of the extracted core shares one draw
 frontend-mc: all pex-merged
 	signoff sim benches/frontend_mc.toml frontend --schematic --corner slow --samples 3 --out build/signoff/frontend_mc
 
