@@ -24,15 +24,15 @@ The core's own row at slow, on Magic's netlist and on the merged one (the second
 | core_hrr3_ac_db | 24.4754 | 24.4754 |
 | run time | 150 s | 50 s |
 
-The whole-circuit benches, each from the worktree's root with `--samples 0 -j 1`, two runs at a time on a shared machine. The extracted core's column is this change. The schematic column was run at the same time with --schematic, so it has neither the extraction nor the top level's former 15 fF loads on BWP, BWN and XN.
+The whole-circuit benches, each from the worktree's root with `--samples 0 -j 1`, two runs at a time on a shared machine. The merged column is this change. Magic's netlist was run, at the same time as detlatch, through a scratch copy of signoff/frontend.toml whose core has `extracted = "build/extracted/core.spice"`. The schematic column was run at the same time as the merged one with --schematic, so it has neither the extraction nor the top level's former 15 fF loads on BWP, BWN and XN.
 
-| gainloss at slow | Extracted core (merged) | Schematic, same time | Schematic, CI run on dcfe669 |
-|---|---|---|---|
-| loss_12_db (code) | 2.556 (29) | 2.644 (35) | 2.659 (35) |
-| loss_15_db (code) | 1.810 (19) | 1.962 (26) | 1.883 (25) |
-| gain_open_db | 23.351 | 25.447 | 25.442 |
-| transients of 70 ns | 152, 181 and 190 s | 138, 168 and 171 s | |
-| whole bench | 9.9 min | 9.0 min | 9 to 10 min |
+| gainloss at slow | Extracted core (merged) | Extracted core (Magic's netlist) | Schematic, same time | Schematic, CI run on dcfe669 |
+|---|---|---|---|---|
+| loss_12_db (code) | 2.556 (29) | not reached | 2.644 (35) | 2.659 (35) |
+| loss_15_db (code) | 1.810 (19) | 1.809 (19) | 1.962 (26) | 1.883 (25) |
+| gain_open_db | 23.351 | not printed | 25.447 | 25.442 |
+| transients of 70 ns | 152, 181 and 190 s | 532 and 563 s, then 61 ns of the third | 138, 168 and 171 s | |
+| whole bench | 9.9 min | stopped by its 30-minute time-out | 9.0 min | 9 to 10 min |
 
 | frontend at tt | Extracted core (merged) | Schematic, same time | Schematic, CI run on main |
 |---|---|---|---|
@@ -46,4 +46,17 @@ The whole-circuit benches, each from the worktree's root with `--samples 0 -j 1`
 | transient | 778 ns in 23.1 min (1.78 s/ns) | 578 ns in 16.4 min (1.70 s/ns) | |
 | whole bench | 24.0 min | 16.9 min | about 18 min |
 
-With the merged netlist the transient runs within about 5 % of the schematic's time per simulated nanosecond. The frontend bench at tt is longer because the calibration is. On the extracted core every trial of the search takes 55 ns against 30 ns on the schematic, since ranging picks a longer window from a weaker reading, so the sequencer ends the search at 620 ns one step before DONE. The extraction finds 769 fF on OUTP against the 40 fF that the schematic estimates, 283 fF of it to BWP (see the failure note on the cascode coupling in the drawn LNTA). That coupling is the likely cause of the lower conversion gain (1.8 dB at tt, 2.1 dB in gain_open_db at slow), and the wiring capacitance on the branch that of the lower optimum code, but no run has separated the two.
+| detlatch at slow | Extracted core (merged) | Schematic, CI run on dcfe669 |
+|---|---|---|
+| swept optimum, window cycles | 19, 8 | |
+| preamp_gain | 3.826 | 3.826 |
+| reading_opt_mv | 128.82 | 293.5 |
+| decision_errors | 2 | 0 |
+| comparison_noise_pct | 2.326 | 1.047 |
+| linearity_pct | -13.92 | -8.901 |
+| carry_error_pct | 30.36 | 10.62 |
+| whole bench | 14.5 min | 9 to 10 min |
+
+Magic's netlist runs the whole-circuit transient 3.1 to 3.5 times as slowly as the merged one and agrees with it within 0.001 dB where both finished. With the merged netlist the transient runs within about 5 to 10 % of the schematic's time per simulated nanosecond. The frontend bench at tt is longer because the calibration is. On the extracted core every evaluation of the search takes 55 ns against 30 ns on the schematic (a window of 8 cycles against 3, since ranging sets the window from START's reading, which is weaker here), and DONE had not risen when the sequencer ended the search at 620 ns, with the code back at 20. The extraction finds 769 fF on OUTP against the 40 fF that the schematic estimates, 283 fF of it to BWP (see the failure note on the cascode coupling in the drawn LNTA). That coupling is the likely cause of the lower conversion gain (1.8 dB at tt, 2.1 dB in gain_open_db at slow), and the wiring capacitance on the branch that of the lower optimum code, but no run has separated the two.
+
+The detector's rows at slow move further from their limits on the extracted core. The optimum reads 128.8 mV against the 150 mV that detector_reading asks, and the code two below the optimum reads lower than the optimum, so two of the four decisions are wrong.
