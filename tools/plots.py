@@ -25,7 +25,7 @@ def notch_sweep(folder, output):
     axis.axvline(int(np.argmin(third)), color="grey", linewidth=0.8)
     axis.set_xlabel("bank code")
     axis.set_ylabel("LNTA output, dB(V/V)")
-    axis.set_title(f"Detected output over the codes ({folder.name}, schematic)", fontsize=9)
+    axis.set_title(f"Detected output over the codes ({folder.name}, extracted core)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -39,8 +39,10 @@ def calibration(folder, output):
     figure, axes = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     axes[0].step(time * 1e9, code, where="post")
     axes[0].set_ylabel("bank code")
-    axes[0].axvline(frontend.LO_START * 1e9, color="grey", linewidth=0.8)
-    axes[0].set_title(f"Calibration, then two tones ({folder.name}, schematic)", fontsize=9)
+    # the LO and the tones start on RUN
+    run = time[np.argmax(column["run"] > vdd / 2)]
+    axes[0].axvline(run * 1e9, color="grey", linewidth=0.8)
+    axes[0].set_title(f"Calibration, then two tones ({folder.name}, extracted core)", fontsize=9)
     axes[1].plot(time * 1e9, column["voutip"] - column["voutin"], linewidth=0.6)
     axes[1].set_ylabel("I output, V")
     axes[1].set_xlabel("time, ns")

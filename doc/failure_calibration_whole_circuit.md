@@ -30,3 +30,8 @@ Fix: open.
 Case: with the detector's replica gates following the preamplifier's output common mode (comparison noise estimate 0.99 % at slow) and the StrongARM's NMOS input pair replaced by a PMOS pair that decides at the readings' common mode (see the failure note on the latch's input common mode), the whole CI run on commit dcfe669 left code 27 against the swept optimum 29 at tt, 25 against 25 at slow, 30 against 25 at slow_cold and 32 against 32 at fast. DONE rose after 430, 585, 300 and 280 ns. HRR3 read 28.89, 28.50, 25.04 and 28.13 dB. Before the latch was replaced (commit d182f12), `make frontend-mc` left 26 against 25 at slow in the nominal run and 25, 27 and 29 against 25 in three mismatch samples.
 Cause: not settled. At slow the search now lands on the optimum, and detlatch at slow makes every decision right. At tt the code two below the optimum reads lower than the optimum's in detlatch, and the first cycles of every window integrate more than the rest, so the readings' linearity (-8.9 % at slow, -16.7 % at tt) leaves the comparisons near the optimum biased. At slow_cold the search moved above START, which no reading of the sweep supports.
 Fix: open.
+
+## Attempt 7: clamp disturbance mended, 12.5 ps step cap, extracted core
+Case: with the detector of the failure note on the clamp's disturbance (the preamplifier commutated while CLAMP is high, squarer gates on 3 kohm, dump emptied while clamped), the whole-circuit transients capped at 12.5 ps (see the failure note on the step cap) and the whole-circuit benches on the extracted core, the whole CI run on commit 1975385 left code 21 on the swept optimum 21 at tt, 19 on 19 at slow and at slow_cold, and 24 against 25 at fast. DONE rose after 585, 585, 585 and 500 ns, and HRR3 read 29.12, 29.78, 29.78 and 28.60 dB.
+Cause: two faults, both mended. The clamp pulse left the fold node, the dump node and the preamplifier's couplings disturbed at the start of every reading, so the first cycles integrated more. At a 25 ps cap the trapezoidal rule also placed the transient's notch about two codes below the .ac sweep's, so at tt the detector's readings fell below the optimum two codes down. On the schematic, frontend at tt at 12.5 ps (`signoff sim signoff/frontend.toml frontend --corner tt`, scratch copy of commit 55b496f with the cap changed) had already landed one code from the optimum (28 against 29) in 400 ns.
+Fix: as described in the two notes. The calibration over mismatch (`make frontend-mc`) has not been run with this detector.
