@@ -40,3 +40,5 @@ Cause: the trapezoidal rule at a fixed step h makes a continuous LC resonance at
 At 25 ps code 27 is the lowest of the three, while the others agree with the .ac sweep that the optimum lies between 28 and 29.
 
 Fix: the whole-circuit transients of frontend and detlatch are capped at 12.5 ps, where the shift is a quarter of that at 25 ps (about 0.4 code).
+
+On the schematic at tt, in a scratch copy of commit 55b496f with the cap at 12.5 ps, `signoff sim signoff/frontend.toml frontend --corner tt` left code 28 against the swept optimum 29 in 400 ns (21.3 minutes), and `signoff sim signoff/frontend.toml detlatch --corner tt` made all four decisions right, with 7.2 mV on the side two codes below (21.4 minutes, against about 12 at 25 ps). The whole CI run on commit 1975385, with the cap at 12.5 ps and the extracted core, left the swept optimum at tt, slow and slow_cold and one code below it at fast, and detlatch made every decision right at every corner (README).
