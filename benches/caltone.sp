@@ -91,18 +91,12 @@ set best = 1e30
 set bestcode = -1
 let c = 0
 while c < 64
-  let bit = supply*(c - 2*floor(c/2))
-  alter vd0 dc = $&bit
-  let bit = supply*(floor(c/2) - 2*floor(c/4))
-  alter vd1 dc = $&bit
-  let bit = supply*(floor(c/4) - 2*floor(c/8))
-  alter vd2 dc = $&bit
-  let bit = supply*(floor(c/8) - 2*floor(c/16))
-  alter vd3 dc = $&bit
-  let bit = supply*(floor(c/16) - 2*floor(c/32))
-  alter vd4 dc = $&bit
-  let bit = supply*(floor(c/32) - 2*floor(c/64))
-  alter vd5 dc = $&bit
+  let b = 0
+  while b < 6
+    let bit = supply*(floor(c/2^b) - 2*floor(c/2^(b+1)))
+    alter vd$&b dc = $&bit
+    let b = b + 1
+  end
   ac lin 1 3e9 3e9
   let vdiff = mag(v(outp) - v(outn))
   if vdiff < $best
