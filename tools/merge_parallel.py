@@ -66,7 +66,6 @@ def merge(devices):
 def main(source, target):
     lines = Path(source).read_text().splitlines()
     groups = {}
-    order = []
     out = []
     for line in lines:
         if line[:1].upper() != "X":
@@ -76,7 +75,6 @@ def main(source, target):
         key = group_key(*device[1:])
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
 
