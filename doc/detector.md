@@ -92,9 +92,9 @@ Noise near 3 GHz at the squarer gates beats with the tone into the reading, and 
 
 ## Limits
 
-Every detector row is met at slow_cold, and every one but the carry row at slow. At tt and fast the decision row is missed.
+The table above was made at the whole-circuit transient's former 25 ps step cap. There every detector row is met at slow_cold, and every one but the carry row at slow, while at tt and fast the decision row is missed. At tt the codes below the swept optimum read lower than the optimum (V_A - V_B of -28.9 mV and -28.3 mV), and the LNTA's own 3 GHz output in the transient was lower at code 27 than at 29. That is the trapezoidal rule at 25 ps, which rings the bond-wire LC about 3.7 % low in capacitance and so puts the transient's notch about two codes below the .ac sweep's (see the failure note on the step cap). At the present 12.5 ps cap the same command at tt on the schematic made all four decisions right, with 7.2 mV on the side two codes below, and carry_error_pct read 1.06.
 
-At tt the readings of the codes below the swept optimum are lower than the optimum's, so the two decisions on that side are wrong, with V_A - V_B of -28.9 mV and -28.3 mV. The detector follows the LNTA here. In copies of the testbench's transient at tt with CLAMP held low, the LNTA's differential output at 3 GHz was 24.8 mV at code 27 against 27.1 mV at code 29, and the detector read 96 mV and 110 mV a cycle, while the .ac sweep puts code 27 9 % above code 29 in power. The transient's optimum at tt therefore lies at least two codes below the swept one, which is a matter of the LNTA and the bank under the large tone, or of the transient against .ac. fast shows the same pattern (the code two below reads lower by 17.5 mV and 17.7 mV) with a window of one cycle, and there the optimum on C_A and on C_B also read 16.4 mV apart, which was not looked into.
+The whole CI run on commit 1975385 simulates the extracted core at 12.5 ps. It made all four decisions right at every corner, with 2.9 mV the smallest margin (at slow). The extracted core's conversion gain is 1.8 dB below the schematic's, so at slow the optimum read 125.5 mV, under the 150 mV row, and the comparison noise estimate rose to 2.17 %. Linearity read -2.91 % at slow_cold and -2.05 % at fast, and carry 2.73 % at slow. The README's table holds every figure of that run.
 
 The carry check at slow reads code 16 over a window of one cycle, because the window is scaled down by code 16's power. The reading after the step from 15 is 2.4 mV above the reading made right after the auto-zero, and in copies of the deck the first cycle of code 16 read 80.2, 80.3, 80.7 and 81.6 mV after the auto-zero and after codes 17, 16 and 15. Some state still carries the previous code's tone over the apply and settle cycles, and it was not found. Over four cycles the same step read 0.27 % apart.
 
