@@ -72,16 +72,16 @@ The code over the calibration and the I output at tt are in doc/calibration.png,
 
 ### Whole circuit over mismatch at slow
 
-`make frontend-mc` on commit d182f12 (the detector with the replica on the outputs' common mode, the settle cycle, and the NMOS-input latch that the PMOS-input latch replaced after this run), schematic, the nominal run and three fixed-seed mismatch samples. Each sample's swept optimum comes from its own sweep.
+`make frontend-mc` on commit b511af0 (`signoff sim benches/frontend_mc.toml frontend --schematic --corner slow --samples 3 -j 4`), with the core's schematic, the nominal run and three fixed-seed mismatch samples. Each sample's swept optimum comes from its own sweep. The four runs took 25 minutes, four at a time.
 
-| Run | Swept optimum | Code left | Miss (codes) | DONE after CAL_EN | HRR3 | Conversion gain |
+| Run | Swept optimum | Code left | Miss (codes) | DONE | HRR3 | Conversion gain |
 |---|---|---|---|---|---|---|
-| nominal | 25 | 26 | 1 | 530 ns | 28.02 dB | 23.47 dB |
-| sample 1 | 25 | 25 | 0 | 585 ns | 28.12 dB | 23.89 dB |
-| sample 2 | 25 | 27 | 2 | 475 ns | 27.80 dB | 23.19 dB |
-| sample 3 | 25 | 29 | 4 | 365 ns | 26.35 dB | 23.08 dB |
+| nominal | 26 | 25 | 1 | not raised by 620 ns | 28.74 dB | 23.58 dB |
+| sample 1 | 26 | 25 | 1 | not raised by 620 ns | 28.49 dB | 23.91 dB |
+| sample 2 | 26 | 25 | 1 | not raised by 620 ns | 28.95 dB | 23.37 dB |
+| sample 3 | 26 | 25 | 1 | not raised by 620 ns | 29.03 dB | 23.45 dB |
 
-Two of the three samples miss the calibration row (within one code), and sample 3 keeps START. HRR3 stays above the specification's 24 dB in every sample.
+Every run took the same path from START (30): 31, then 29 down to 24, with 25 judged better than 26. The code left is within one code of the swept optimum in every run, so calibration_transistors_mismatch is met, and HRR3 stays above the specification's 24 dB. calibration_done and calibration_time are missed in every run. At slow the window is eight cycles and each evaluation takes eleven (apply, settle, eight to integrate, strobe), 55 ns. An exact landing from START = optimum + 4 needs seven evaluations and raises DONE 585 ns after CAL_EN, as in the CI run on the extracted core. A landing one code below the optimum needs an eighth, which ends near 640 ns, and the testbench's sequencer starts the LO at 620 ns while the trial of 24 is still running. The code left is then the best one found, 25.
 
 ## Pins of dolmen_trap
 

@@ -49,6 +49,23 @@ signoff sim benches/crossings.toml notch --samples 0 -j 1 \
 
 Every row that these benches carry is met at the three crossings. The notch's HRR3 estimate stays under the 27 dB that the schematic keeps for extraction, as it does at slow (open item notch_margin). The carry rows compare against a bank given the same clamp pulse, so the clamp's release (carry31_up_release_r_pct, 30 to 46 %) is not in them; it is an open item of its own.
 
+## Calibration tone
+
+caltone ran at the three crossings on commit b511af0, from the schematic:
+
+```
+signoff sim benches/crossings.toml caltone --samples 0 -j 3 \
+    --corner fast_hot_low,slow_passives_low,fast_passives_high
+```
+
+| Row | Limit | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| calibration_tone_compression | at least 150 mV | 194.9 | 205.3 | 162.6 |
+| calibration_tone_headroom | at least 0 mV | 62.7 | 53.9 | 89.1 |
+| caltone_code | | 32 | 32 | 26 |
+
+Both rows are met. At fast_passives_high the LNTA's output current reaches 1 dB of compression at 162.6 mV, the closest of all the corners and crossings to the 150 mV tone.
+
 ## Not run at the crossings
 
-The detector has one bench, detlatch, which runs in the whole top level for 15 minutes or more a corner. It has not been run at the crossings. Neither have the whole-circuit benches (frontend, gainloss) or caltone.
+The detector has one bench, detlatch, which runs in the whole top level for 15 minutes or more a corner. It has not been run at the crossings. Neither have the whole-circuit benches (frontend, gainloss).

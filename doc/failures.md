@@ -94,6 +94,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 | Note | Failure |
 |---|---|
 | bench_time | Whole-circuit benches over their time budget |
+| calibration_time_margin | Calibration time with a landing one code low |
 | calibration_whole_circuit | Calibration on the whole circuit |
 | paused_transient | Whole-circuit transient paused at DONE |
 | step_cap | Step cap of the whole-circuit transient |
