@@ -96,6 +96,8 @@ The table above was made at the whole-circuit transient's former 25 ps step cap.
 
 The whole CI run on commit 1975385 simulates the extracted core at 12.5 ps. It made all four decisions right at every corner, with 2.9 mV the smallest margin (at slow). The extracted core's conversion gain is 1.8 dB below the schematic's, so at slow the optimum read 125.5 mV, under the 150 mV row, and the comparison noise estimate rose to 2.17 %. Linearity read -2.91 % at slow_cold and -2.05 % at fast, and carry 2.73 % at slow. The README's table holds every figure of that run.
 
+In that run the linearity misses come from the first cycles of an integration, not from a falling slope. The optimum's readings over the twice-window evaluation, cycle by cycle, read 34.6, 27.2, 23.8 and then 23.4 to 23.1 mV at slow_cold, and 88.8, 72.1 and then 70.8 to 69.4 mV at fast, while at tt the first cycle reads 40.5 mV against a steady 35.5 mV and at slow 14.9 mV against 15.1 mV. The later increments fall by at most 2 % over the evaluation. The excess of the first cycles counts once in the full reading and once in the half-window reading, so the full reading comes out short of twice the half. The charge that follows the end of the integration (4.8 mV at slow_cold) counts in the full reading only and offsets part of it. The first-cycle excess is largest where the passives' Q is highest (slow_cold, fast), which points at the notch still building up after the clamp opens 2.5 ns before DET_INT rises, and at XF falling from its dump level as the steering cascode takes over. Neither was separated.
+
 The carry check at slow reads code 16 over a window of one cycle, because the window is scaled down by code 16's power. The reading after the step from 15 is 2.4 mV above the reading made right after the auto-zero, and in copies of the deck the first cycle of code 16 read 80.2, 80.3, 80.7 and 81.6 mV after the auto-zero and after codes 17, 16 and 15. Some state still carries the previous code's tone over the apply and settle cycles, and it was not found. Over four cycles the same step read 0.27 % apart.
 
 The first cycle of an evaluation still reads about 3 mV short at slow, which is most of what is left of linearity_pct. Note that the linearity figure reads the half-window point while the steering device still conducts, so the charge that follows the end of the integration is counted in the full reading only.
