@@ -66,6 +66,28 @@ signoff sim benches/crossings.toml caltone --samples 0 -j 3 \
 
 Both rows are met. At fast_passives_high the LNTA's output current reaches 1 dB of compression at 162.6 mV, the closest of all the corners and crossings to the 150 mV tone.
 
+## Detector
+
+detlatch ran at the three crossings on commit b511af0, with the core's schematic:
+
+```
+signoff sim benches/crossings.toml detlatch --schematic --samples 0 -j 3 \
+    --corner fast_hot_low,slow_passives_low,fast_passives_high
+```
+
+| Row | Limit | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| detector_preamp_gain | at least 2 | 2.74 | 2.83 | 2.74 |
+| detector_reading | at least 150 mV | 313.0 | 210.4 | 334.7 |
+| detector_noise | at most 1.3 % | 1.19 | 1.43 | 0.91 |
+| detector_linearity | within 2 % | -0.02 | 2.31 | -0.03 |
+| detector_decisions | 0 wrong | 0 | 0 | 0 |
+| detector_carry | at most 1 % | 1.19 | 2.20 | 2.97 |
+| smallest decision margin (dv) | | 12.8 mV | 8.7 mV | 20.7 mV |
+| n_window | | 8 | 8 | 5 |
+
+Every decision is right at the three crossings. The noise estimate and the linearity miss at slow_passives_low, and the carry misses at all three. The same rows miss at some of the locked corners (open item frontend:spec:detector_* in signoff/pending).
+
 ## Not run at the crossings
 
-The detector has one bench, detlatch, which runs in the whole top level for 15 minutes or more a corner. It has not been run at the crossings. Neither have the whole-circuit benches (frontend, gainloss).
+The whole-circuit benches (frontend, gainloss) have not run at the crossings.
