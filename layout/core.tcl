@@ -545,19 +545,32 @@ proc row_nets {units} {
     return $nets
 }
 
-# a row of transistors in units of nf fingers; returns the y above its levels
-proc mos_row {units y x0} {
-    upvar trunk trunk level_used level_used x_right x_right
+# a row of transistors in units of nf fingers; returns the y above its levels.
+# Nets listed in down are strapped and wired to levels under the row: to the
+# band of the row beneath where it has the net, else to levels drawn here.
+proc mos_row {units y x0 {down {}}} {
+    upvar trunk trunk level_used level_used x_right x_right band band
     set kind [lindex $units 0 1]
     set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
     set nets [row_nets $units]
     if {[lsearch $nets $body] < 0} { lappend nets $body }
+    set up {}
+    set below {}
+    foreach n $nets {
+        if {[lsearch $down $n] < 0} {
+            lappend up $n
+        } elseif {[info exists band($n)]} {
+            set level($n) $band($n)
+        } else {
+            lappend below $n
+        }
+    }
+    if {[llength $below] > 0} { set y [expr {[stack_levels $below $y] + 1.0}] }
     set wf 0
     foreach u $units { set wf [expr {max($wf, double([lindex $u 2]) / [lindex $u 4])}] }
     set yc [expr {$y + $wf / 2.0 + 1.0}]
     set y_level [expr {$yc + $wf / 2.0 + 1.3}]
-    set y_level [stack_levels $nets $y_level]
-    set span($body) {}
+    set y_level [stack_levels $up $y_level]
     foreach n $nets { set span($n) {} }
 
     set x [expr {$x0 + 1.6}]
@@ -568,18 +581,35 @@ proc mos_row {units y x0} {
         place [$ukind $w $l $nf] $name $x $yc
         set wu [expr {double($w) / $nf}]
         lassign [strips $x $nf $l] drains sources
-        foreach xd $drains { riser $xd $yc $level($d) ; lappend span($d) $xd }
-        foreach xd $sources { riser $xd $yc $level($s) ; lappend span($s) $xd }
+        if {[llength $down] == 0} {
+            foreach xd $drains { riser $xd $yc $level($d) ; lappend span($d) $xd }
+            foreach xd $sources { riser $xd $yc $level($s) ; lappend span($s) $xd }
+        } elseif {$d eq $s} {
+            lappend span($d) [strap [lsort -real [concat $drains $sources]] $yc $level($d)]
+        } else {
+            lappend span($d) [strap $drains $yc $level($d)]
+            lappend span($s) [strap $sources $yc $level($s)]
+        }
+
+        # gate: top contacts, or bottom ones for a level under the row
         set yg [expr {$yc + $wu / 2.0 + 0.22}]
+        set yb [expr {2 * $yc - $yg}]
         set xe [expr {[lindex $drains 0] - 0.7}]
         set xg [expr {$x + ($nf - 1) * $p / 2.0 + 0.13}]
-        rect metal1 [expr {$xe - 0.15}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
-        stack $xe $yg 1 2 0.2 0.05
-        vwire metal2 $xe $yg $level($g) 0.2
+        set xh [expr {$x + ($nf - 1) * $p / 2.0 + 0.25}]
+        if {$level($g) > $yc} {
+            rect metal1 [expr {$xe - 0.15}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
+            rect metal1 [expr {2 * $x - $xh}] [expr {$yb - 0.105}] $xh [expr {$yb + 0.105}]
+            set yr $yg
+        } else {
+            rect metal1 [expr {2 * $x - $xg}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
+            rect metal1 [expr {$xe - 0.15}] [expr {$yb - 0.105}] $xh [expr {$yb + 0.105}]
+            set yr $yb
+        }
+        stack $xe $yr 1 2 0.2 0.05
+        vwire metal2 $xe $yr $level($g) 0.2
         stack $xe $level($g) 2 3 0.2 0.05
         lappend span($g) $xe
-        set yb [expr {2 * $yc - $yg}]
-        rect metal1 [expr {$x - ($nf - 1) * $p / 2.0 - 0.25}] [expr {$yb - 0.105}] [expr {$x + ($nf - 1) * $p / 2.0 + 0.25}] [expr {$yb + 0.105}]
         set x [expr {$x + $nf * $p / 2.0 + 0.5}]
     }
     set x_end [expr {$x + 0.6}]
@@ -599,6 +629,8 @@ proc mos_row {units y x0} {
     lappend span($body) [expr {$x0 + 0.3}]
 
     foreach n $nets { level_line $n $level($n) $span($n) }
+    array unset band
+    foreach n $up { set band($n) $level($n) }
     return [expr {$y_level + 0.6}]
 }
 
@@ -609,15 +641,23 @@ proc net_pitch {n} {
 
 proc level_width {n} { return [expr {[net_pitch $n] > 1 ? 1.0 : 0.4}] }
 
+# the two sides' levels run a row's length side by side, so they are kept apart
+proc level_gap {a b} {
+    set sides {OUTP OUTN XP XN}
+    return [expr {[lsearch $sides $a] >= 0 && [lsearch $sides $b] >= 0 ? 2.0 : 0.4}]
+}
+
 # levels from y upwards, spaced by their widths; returns the y above the last
 proc stack_levels {nets y} {
     upvar level level
     set previous 0
+    set last ""
     foreach n $nets {
         set w [level_width $n]
-        set y [expr {$y + ($previous + $w) / 2.0 + ($previous > 0 ? 0.4 : 0)}]
+        set y [expr {$y + ($previous + $w) / 2.0 + ($previous > 0 ? [level_gap $last $n] : 0)}]
         set level($n) $y
         set previous $w
+        set last $n
     }
     return [expr {$y + $previous / 2.0}]
 }
@@ -628,6 +668,28 @@ proc riser {x y yl} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     vwire metal2 $x [expr {$y - 0.15}] $yl 0.2
     stack $x $yl 2 3 0.2 0.05
+}
+
+# strips joined on Metal2 near the end that faces their level. The riser leaves
+# left of middle going up and right of it going down, so that rows sharing a band
+# never put two nets' risers on one line; returns the riser's x.
+proc strap {xs y yl} {
+    set o [expr {$yl > $y ? 1 : -1}]
+    if {[llength $xs] == 1} {
+        set xr [expr {$xs - $o * 0.26}]
+    } else {
+        set xr [lindex $xs [expr {$o > 0 ? 0 : "end"}]]
+    }
+    foreach xd $xs {
+        rect metal1 [expr {$xd - 0.13}] [expr {$y + $o * 0.85}] [expr {$xd + 0.13}] [expr {$y + $o * 1.55}]
+        rect via1 [expr {$xd - 0.1}] [expr {$y + $o * 0.9}] [expr {$xd + 0.1}] [expr {$y + $o * 1.5}]
+    }
+    set x1 [expr {min([lindex $xs 0], $xr) - 0.13}]
+    set x2 [expr {max([lindex $xs end], $xr) + 0.13}]
+    rect metal2 $x1 [expr {$y + $o * 0.8}] $x2 [expr {$y + $o * 1.6}]
+    vwire metal2 $xr [expr {$y + $o * 1.2}] $yl 0.2
+    stack $xr $yl 2 3 0.2 0.05
+    return $xr
 }
 
 # a level on Metal3 from its terminals out to the net's trunk
@@ -687,10 +749,11 @@ proc draw_lnta {x0 y0} {
     foreach n $nets {
         set w [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
         if {$n eq "XN" || $n eq "XP"} { set w 4.0 }
-        set x [expr {$x - $w / 2.0}]
+        set gap [expr {[string match OUT* $n] ? 2.0 : 0.6}]
+        set x [expr {$x - $w / 2.0 - $gap + 0.6}]
         set trunk($n) $x
         set trunk_w($n) $w
-        set x [expr {$x - $w / 2.0 - 0.6}]
+        set x [expr {$x - $w / 2.0 - $gap}]
         set level_used($n) {}
     }
     set x_left [expr {$x + 0.6}]
@@ -703,7 +766,7 @@ proc draw_lnta {x0 y0} {
         lappend units [list M1P_$i nmos 12 0.13 2 XN GP VSS] [list M1N_$i nmos 12 0.13 2 XP GN VSS]
     }
     lappend units [list DR1 nmos 12 0.13 2 VSS VSS VSS]
-    set y [mos_row $units $y $x0]
+    set y [mos_row $units $y $x0 {VSS GP GN}]
 
     # cascodes, three rows
     for {set r 0} {$r < 3} {incr r} {
@@ -720,18 +783,11 @@ proc draw_lnta {x0 y0} {
             }
         }
         lappend units [list DR2_$r nmos 8 0.13 2 VSS VSS VSS]
-        set y [mos_row $units $y $x0]
+        set y [mos_row $units $y $x0 [expr {$r == 1 ? {OUTN OUTP} : {XN XP VCAS VSS}}]]
     }
 
-    # common-mode pair and bias
-    set units {}
-    for {set i 0} {$i < 8} {incr i} {
-        lappend units [list MN1_$i nmos 10 0.5 2 DD VMID NT] [list MN2_$i nmos 10 0.5 2 ND2 VCMS NT]
-    }
-    set y [mos_row $units $y $x0]
-    set y [mos_row [lnta_row_units {MB0 MB1 MB2 MCR MB3 MLS}] [expr {$y + 0.5}] $x0]
-
-    # loads, two rows
+    # output sense resistors and loads right above the cascodes, so that the output trunks stay short
+    set y [res_row {RSP RSN} $y $x0]
     set y [expr {$y + 1.5}]
     for {set r 0} {$r < 2} {incr r} {
         set units [list [list DL3_$r pmos 8 0.3 2 VDD VDD VDD]]
@@ -743,13 +799,21 @@ proc draw_lnta {x0 y0} {
             }
         }
         lappend units [list DR3_$r pmos 8 0.3 2 VDD VDD VDD]
-        set y [expr {[mos_row $units $y $x0] + 1.0}]
+        set y [expr {[mos_row $units $y $x0 [expr {$r == 1 ? {OUTN OUTP} : {SLN SLP VPG VDD}}]] + 1.0}]
     }
-    set y [mos_row [lnta_row_units {MP0 MP1}] $y $x0]
+
+    # common-mode pair and bias
+    set units {}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend units [list MN1_$i nmos 10 0.5 2 DD VMID NT] [list MN2_$i nmos 10 0.5 2 ND2 VCMS NT]
+    }
+    set y [mos_row $units $y $x0]
+    set y [mos_row [lnta_row_units {MB0 MB1 MB2 MCR MB3 MLS}] [expr {$y + 0.5}] $x0]
+    set y [mos_row [lnta_row_units {MP0 MP1}] [expr {$y + 1.5}] $x0]
     set y [mos_row [lnta_row_units {MPD MPD2}] [expr {$y + 1.0}] $x0]
 
     # resistors
-    set y [res_row {RX RBP RBN RLN RLP RSP RSN RD RD2 RLS} [expr {$y + 1.0}] $x0]
+    set y [res_row {RX RBP RBN RLN RLP RD RD2 RLS} [expr {$y + 1.0}] $x0]
 
     # capacitors right of the rows: bottom plates by Metal5, VDD's top plate by TopMetal1
     global lnta_cap
@@ -866,6 +930,9 @@ proc draw_core {} {
     via_array bwp via6 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
     pin BWP metal7 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
     set squares(bwp) 0.0
+
+    # XP's trunk reaches only the cascode rows' levels, so it is carried up to the pad
+    vwire metal4 $x_xp [lindex $lnta(span,XP) end] [expr {$yb + 25.0}] 4.0
 
     # supplies of the bank to the LNTA's trunks
     foreach n {VSS VDD} {
