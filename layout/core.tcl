@@ -572,6 +572,7 @@ proc mos_row {units y x0 {down {}}} {
     set y_level [expr {$yc + $wf / 2.0 + 1.3}]
     set y_level [stack_levels $up $y_level]
     foreach n $nets { set span($n) {} }
+    set yt [expr {$y - 0.1}]
 
     set x [expr {$x0 + 1.6}]
     foreach u $units {
@@ -581,9 +582,13 @@ proc mos_row {units y x0 {down {}}} {
         place [$ukind $w $l $nf] $name $x $yc
         set wu [expr {double($w) / $nf}]
         lassign [strips $x $nf $l] drains sources
+        # a strapped row's dummies go straight to the body tie, so that no body level runs along the row
+        set dummy [expr {[llength $down] > 0 && "$d $g $s" eq "$body $body $body"}]
         if {[llength $down] == 0} {
             foreach xd $drains { riser $xd $yc $level($d) ; lappend span($d) $xd }
             foreach xd $sources { riser $xd $yc $level($s) ; lappend span($s) $xd }
+        } elseif {$dummy} {
+            strap [lsort -real [concat $drains $sources]] $yc $yt 2
         } elseif {$d eq $s} {
             lappend span($d) [strap [lsort -real [concat $drains $sources]] $yc $level($d)]
         } else {
@@ -597,7 +602,8 @@ proc mos_row {units y x0 {down {}}} {
         set xe [expr {[lindex $drains 0] - 0.7}]
         set xg [expr {$x + ($nf - 1) * $p / 2.0 + 0.13}]
         set xh [expr {$x + ($nf - 1) * $p / 2.0 + 0.25}]
-        if {$level($g) > $yc} {
+        set yl [expr {$dummy ? $yt : $level($g)}]
+        if {$yl > $yc} {
             rect metal1 [expr {$xe - 0.15}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
             rect metal1 [expr {2 * $x - $xh}] [expr {$yb - 0.105}] $xh [expr {$yb + 0.105}]
             set yr $yg
@@ -607,16 +613,19 @@ proc mos_row {units y x0 {down {}}} {
             set yr $yb
         }
         stack $xe $yr 1 2 0.2 0.05
-        vwire metal2 $xe $yr $level($g) 0.2
-        stack $xe $level($g) 2 3 0.2 0.05
-        lappend span($g) $xe
+        vwire metal2 $xe $yr $yl 0.2
+        if {$dummy} {
+            stack $xe $yl 1 2 0.2 0.05
+        } else {
+            stack $xe $yl 2 3 0.2 0.05
+            lappend span($g) $xe
+        }
         set x [expr {$x + $nf * $p / 2.0 + 0.5}]
     }
     set x_end [expr {$x + 0.6}]
     set x_right [expr {max($x_right, $x_end)}]
 
     # body tie under the row
-    set yt [expr {$y - 0.1}]
     if {$kind eq "nmos"} {
         tap $x0 $yt $x_end
     } else {
@@ -643,8 +652,8 @@ proc level_width {n} { return [expr {[net_pitch $n] > 1 ? 1.0 : 0.4}] }
 
 # the two sides' levels run a row's length side by side, so they are kept apart
 proc level_gap {a b} {
-    set sides {OUTP OUTN XP XN}
-    return [expr {[lsearch $sides $a] >= 0 && [lsearch $sides $b] >= 0 ? 2.0 : 0.4}]
+    set sides [expr {([lsearch {OUTP OUTN XP XN} $a] >= 0) + ([lsearch {OUTP OUTN XP XN} $b] >= 0)}]
+    return [lindex {0.4 1.0 2.0} $sides]
 }
 
 # levels from y upwards, spaced by their widths; returns the y above the last
@@ -673,7 +682,7 @@ proc riser {x y yl} {
 # strips joined on Metal2 near the end that faces their level. The riser leaves
 # left of middle going up and right of it going down, so that rows sharing a band
 # never put two nets' risers on one line; returns the riser's x.
-proc strap {xs y yl} {
+proc strap {xs y yl {top 3}} {
     set o [expr {$yl > $y ? 1 : -1}]
     if {[llength $xs] == 1} {
         set xr [expr {$xs - $o * 0.26}]
@@ -688,7 +697,7 @@ proc strap {xs y yl} {
     set x2 [expr {max([lindex $xs end], $xr) + 0.13}]
     rect metal2 $x1 [expr {$y + $o * 0.8}] $x2 [expr {$y + $o * 1.6}]
     vwire metal2 $xr [expr {$y + $o * 1.2}] $yl 0.2
-    stack $xr $yl 2 3 0.2 0.05
+    stack $xr $yl [expr {$top - 1}] $top 0.2 0.05
     return $xr
 }
 
@@ -749,7 +758,7 @@ proc draw_lnta {x0 y0} {
     foreach n $nets {
         set w [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
         if {$n eq "XN" || $n eq "XP"} { set w 4.0 }
-        set gap [expr {[string match OUT* $n] ? 2.0 : 0.6}]
+        set gap [expr {[lsearch {OUTP OUTN XP XN} $n] >= 0 ? 2.0 : 0.6}]
         set x [expr {$x - $w / 2.0 - $gap + 0.6}]
         set trunk($n) $x
         set trunk_w($n) $w
@@ -758,21 +767,22 @@ proc draw_lnta {x0 y0} {
     }
     set x_left [expr {$x + 0.6}]
 
-    # input pair, interdigitated between dummies
+    # input pair, interdigitated between dummies in the cascodes' order, so that each column has one side
     set x_right $x0
     set y $y0
     set units [list [list DL1 nmos 12 0.13 2 VSS VSS VSS]]
     for {set i 0} {$i < 23} {incr i} {
-        lappend units [list M1P_$i nmos 12 0.13 2 XN GP VSS] [list M1N_$i nmos 12 0.13 2 XP GN VSS]
+        set pair [list [list M1P_$i nmos 12 0.13 2 XN GP VSS] [list M1N_$i nmos 12 0.13 2 XP GN VSS]]
+        lappend units {*}[expr {$i % 2 ? [lreverse $pair] : $pair}]
     }
     lappend units [list DR1 nmos 12 0.13 2 VSS VSS VSS]
     set y [mos_row $units $y $x0 {VSS GP GN}]
 
-    # cascodes, three rows
+    # cascodes, three rows; rows 1 and 2 start alike, so that each output's level is the near one in one band
     for {set r 0} {$r < 3} {incr r} {
         set units [list [list DL2_$r nmos 8 0.13 2 VSS VSS VSS]]
         for {set i 0} {$i < 24} {incr i} {
-            set a [expr {($r + $i) % 2 ? "N" : "P"}]
+            set a [expr {(min($r, 1) + $i) % 2 ? "N" : "P"}]
             set b [expr {$a eq "P" ? "N" : "P"}]
             foreach side [list $a $b] {
                 if {$side eq "P"} {
