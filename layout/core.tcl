@@ -545,9 +545,9 @@ proc row_nets {units} {
     return $nets
 }
 
-# a row of transistors in units of nf fingers; returns the y above its levels.
-# Nets listed in down are strapped and wired to levels under the row: to the
-# band of the row beneath where it has the net, else to levels drawn here.
+# a row of transistors in units of nf fingers; returns the y above its levels
+# with a down list every unit is strapped, and the listed nets go to levels under the row,
+# shared with the row beneath where its band has them
 proc mos_row {units y x0 {down {}}} {
     upvar trunk trunk level_used level_used x_right x_right band band
     set kind [lindex $units 0 1]
@@ -650,7 +650,7 @@ proc net_pitch {n} {
 
 proc level_width {n} { return [expr {[net_pitch $n] > 1 ? 1.0 : 0.4}] }
 
-# the two sides' levels run a row's length side by side, so they are kept apart
+# levels of the two sides run a row's length side by side, so they are kept apart
 proc level_gap {a b} {
     set sides [expr {([lsearch {OUTP OUTN XP XN} $a] >= 0) + ([lsearch {OUTP OUTN XP XN} $b] >= 0)}]
     return [lindex {0.4 1.0 2.0} $sides]
@@ -679,9 +679,9 @@ proc riser {x y yl} {
     stack $x $yl 2 3 0.2 0.05
 }
 
-# strips joined on Metal2 near the end that faces their level. The riser leaves
-# left of middle going up and right of it going down, so that rows sharing a band
-# never put two nets' risers on one line; returns the riser's x.
+# strips joined on Metal2 near the end that faces their level, with one riser; returns its x
+# the riser leaves left of the middle going up and right of it going down, so that two rows
+# sharing a band never put risers of two nets on one line
 proc strap {xs y yl {top 3}} {
     set o [expr {$yl > $y ? 1 : -1}]
     if {[llength $xs] == 1} {
