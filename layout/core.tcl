@@ -799,10 +799,12 @@ proc draw_lnta {x0 y0} {
     # output sense resistors and loads right above the cascodes, so that the output trunks stay short
     set y [res_row {RSP RSN} $y $x0]
     set y [expr {$y + 1.5}]
+
+    # loads in the order M3P M3N M3N M3P, so that only half the neighbours belong to the other output
     for {set r 0} {$r < 2} {incr r} {
         set units [list [list DL3_$r pmos 8 0.3 2 VDD VDD VDD]]
         for {set i 0} {$i < 45} {incr i} {
-            if {($i + $r) % 2 == 0} {
+            if {(($i + 1) / 2 + $r) % 2 == 0} {
                 lappend units [list M3P_${r}_$i pmos 8 0.3 2 OUTN VPG SLN]
             } else {
                 lappend units [list M3N_${r}_$i pmos 8 0.3 2 OUTP VPG SLP]

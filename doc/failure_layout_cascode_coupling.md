@@ -21,7 +21,7 @@ The input pair, the cascode rows and the load rows are strapped. Each unit joins
 | load rows 0 to 1 | drains of both | OUTN, OUTP |
 | over load row 1 | sources | VDD (body tie only), VPG, SLP, SLN |
 
-The levels of OUTP and OUTN, and those of XP and XN, stand 2.0 um apart and 1.0 um from a bias level. A riser leaves its strap left of the unit's middle going up and right of it going down, so that two rows sharing a band never put risers of different nets on one line. The dummies of strapped rows are wired straight to the body strip under their row, so no body level runs the row's length. The input pair uses the cascodes' column order, so each column of the pair and of cascode row 0 carries one side. Cascode rows 1 and 2 start with the same side, so that each output's level is the near one in one band. RSP and RSN stand right above the cascodes and under the loads, and the common-mode pair, the bias rows and the other resistors are placed above the loads, which makes the output trunks 68 um long (209 um before). The trunks of OUTP, OUTN, XP and XN keep 2.0 um from their neighbours.
+The levels of OUTP and OUTN, and those of XP and XN, stand 2.0 um apart and 1.0 um from a bias level. A riser leaves its strap left of the unit's middle going up and right of it going down, so that two rows sharing a band never put risers of different nets on one line. The dummies of strapped rows are wired straight to the body strip under their row, so no body level runs the row's length. The loads stand in the order M3P, M3N, M3N, M3P, so that only half the neighbours of a load belong to the other output (all of them before). The input pair uses the cascodes' column order, so each column of the pair and of cascode row 0 carries one side. Cascode rows 1 and 2 start with the same side, so that each output's level is the near one in one band. RSP and RSN stand right above the cascodes and under the loads, and the common-mode pair, the bias rows and the other resistors are placed above the loads, which makes the output trunks 68 um long (209 um before). The trunks of OUTP, OUTN, XP and XN keep 2.0 um from their neighbours.
 
 A Magic extraction of one cascode unit alone (8 um and 0.13 um, nf 2) gives 1.14 fF from drain to source in the PCell's own Metal1 strips, so about 82 fF of the remaining OUTP to XP coupling belongs to the 72 units themselves. One load unit alone gives 0.63 fF from drain to source (28 fF of OUTP to SLP).
 
@@ -31,13 +31,13 @@ Capacitance-only extraction (`make pex`) before the change (branch main, commit 
 
 | Net or pair | Before | After |
 |---|---|---|
-| OUTP, total | 769 | 277 |
-| OUTN, total | 735 | 278 |
+| OUTP, total | 769 | 270 |
+| OUTN, total | 735 | 270 |
 | XP, total | 551 | 264 |
 | XN, total | 761 | 495 |
 | OUTP to XP | 283 | 89 |
 | OUTN to XN | 243 | 90 |
-| OUTP to OUTN | 58 | 60 |
+| OUTP to OUTN | 58 | 53 |
 | XP to XN | 28 | 28 |
 | OUTP to VSS | 69 | 49 |
 | OUTN to VSS | 79 | 50 |
