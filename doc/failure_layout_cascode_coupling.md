@@ -60,4 +60,13 @@ The core row at slow (`signoff sim signoff/core.toml core_row --corner slow --sa
 | core_loss_ac_db | 1.228 | 1.158 |
 | core_hrr3_ac_db | 24.475 | 24.479 |
 
-The outputs sit at ac ground in this bench, so the rejection and the loss follow XP and XN alone. The HRR3 estimate follows the coupling from XP to XN, which bridges the notch. An earlier drawing of this change with 48 fF from XP to XN read 24.402 dB, and the column order of the input pair and cascode row 2 brought the coupling back to 28 fF.
+The outputs sit at ac ground in this bench, so the rejection and the loss follow XP and XN alone. The whole core run (`signoff run signoff/core.toml`, commit c9a98c9) takes the row at every corner and passes with zero DRC errors and an LVS match. The figures before at slow_cold come from that run's slow_cold deck with the extraction of commit b511af0 in its place, and those at tt and fast from the same deck with the corner's model sections, temperature and supply.
+
+| Corner | Code before | Code after | HRR3 before (dB) | HRR3 after (dB) | Loss before (dB) | Loss after (dB) |
+|---|---|---|---|---|---|---|
+| tt | 21 | 21 | 25.208 | 25.146 | 1.136 | 1.068 |
+| slow | 19 | 19 | 24.475 | 24.479 | 1.228 | 1.158 |
+| slow_cold | 19 | 19 | 24.504 | 24.454 | 0.998 | 0.938 |
+| fast | 24 | 25 | 25.633 | 25.519 | 1.030 | 0.999 |
+
+The loss falls at every corner, but the rejection falls a little more at tt, slow_cold and fast, so the row's figure (its lowest corner) goes from 24.475 dB at slow to 24.454 dB at slow_cold. The HRR3 estimate follows the coupling from XP to XN, which bridges the notch. An earlier drawing of this change with 48 fF from XP to XN read 24.402 dB at slow, and the column order of the input pair and cascode row 2 brought the coupling back to 28 fF. With the code held at 19 in the slow_cold deck, each 10 fF less between XP and XN raises the estimate by about 0.03 dB.
