@@ -57,6 +57,6 @@ The whole-circuit benches, each from the worktree's root with `--samples 0 -j 1`
 | carry_error_pct | 30.36 | 10.62 |
 | whole bench | 14.5 min | 9 to 10 min |
 
-Magic's netlist runs the whole-circuit transient 3.1 to 3.5 times as slowly as the merged one and agrees with it within 0.001 dB where both finished. With the merged netlist the transient runs within about 5 to 10 % of the schematic's time per simulated nanosecond. The frontend bench at tt is longer because the calibration is. On the extracted core every evaluation of the search takes 55 ns against 30 ns on the schematic (a window of 8 cycles against 3, since ranging sets the window from START's reading, which is weaker here), and DONE had not risen when the sequencer ended the search at 620 ns, with the code back at 20. The extraction finds 769 fF on OUTP against the 40 fF that the schematic estimates, 283 fF of it to BWP (see the failure note on the cascode coupling in the drawn LNTA). That coupling is the likely cause of the lower conversion gain (1.8 dB at tt, 2.1 dB in gain_open_db at slow), and the wiring capacitance on the branch that of the lower optimum code, but no run has separated the two.
+Magic's netlist runs the whole-circuit transient 3.1 to 3.5 times as slowly as the merged one and agrees with it within 0.001 dB where both finished. With the merged netlist the transient runs within about 5 to 10 % of the schematic's time per simulated nanosecond. The frontend bench at tt is longer because the calibration is. On the extracted core every evaluation of the search takes 55 ns against 30 ns on the schematic (a window of 8 cycles against 3, since ranging sets the window from START's reading, which is weaker here), and DONE had not risen when the sequencer ended the search at 620 ns, with the code back at 20. The extraction of that drawing found 769 fF on OUTP against the 40 fF that the schematic estimates, 283 fF of it to BWP. The strapped drawing that replaced it has 270 fF (see the failure note on the cascode coupling in the drawn LNTA). That coupling is the likely cause of the lower conversion gain (1.8 dB at tt, 2.1 dB in gain_open_db at slow), and the wiring capacitance on the branch that of the lower optimum code, but no run has separated the two.
 
 The detector's rows at slow move further from their limits on the extracted core. The optimum reads 128.8 mV against the 150 mV that detector_reading asks, and the code two below the optimum reads lower than the optimum, so two of the four decisions are wrong.
