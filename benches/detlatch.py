@@ -64,9 +64,10 @@ class Schedule:
         if ranging:
             self.add(code=start_code, drst=1, dpreset=1)
             self.reset_end = len(self.cycles)
+            # START integrates without a break, and the strobe in the cycle after a count tests it
+            self.add(code=start_code, dint=1)
             for _ in range(MAX_WINDOW):
-                self.add(code=start_code, dint=1)
-                self.add(code=start_code, dstrobe=1)
+                self.add(code=start_code, dint=1, dstrobe=1)
                 self.counts.append(len(self.cycles) - 1)
         self.ranging_end = len(self.cycles)
 
@@ -75,13 +76,17 @@ class Schedule:
 
     def evaluate(self, name, code, capacitor, window, middle=False):
         select = int(capacitor == "b")
-        # the bank is clamped from the code change to the middle of the settle cycle, the trial reset after that
-        self.add(code=code, dsel=select, clamp=1)
+        # the bank is clamped from the code change to the middle of the settle cycle, the trial reset after that;
+        # after an evaluation the code changes in its compare cycle, as cal_search applies the next trial there
+        if self.cycles and self.cycles[-1].get("compare"):
+            self.cycles[-1].update(code=code, clamp=1)
+        else:
+            self.add(code=code, dsel=select, clamp=1)
         self.add(code=code, clamp=1, drst=1, dsel=select, settle=1)
         start = len(self.cycles)
         for _ in range(window):
             self.add(code=code, dint=1, dsel=select)
-        self.add(code=code, dstrobe=1, dsel=select)
+        self.add(code=code, dstrobe=1, dsel=select, compare=1)
         self.evaluations.append(dict(name=name, code=code, capacitor=capacitor, start=start,
                                      middle=start + window // 2 if middle else None, strobe=len(self.cycles) - 1))
 
@@ -141,9 +146,11 @@ def transient_deck(corner, guess, schedules, saved, name):
             + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     lines += [f"stop when time = {first.ranging_end * CYCLE:.6g}", f"tran {STEP} {stop:.6g} 0 {MAX_STEP}"]
     # the window: the last ranging count that still reads below VRNG, at least one
-    lines += ["let window = 1", "let below = 1", "let count = 1", f"let supply = {corner.vdd}"]
+    lines += ["let window = 1", "let below = 1", "let count = 1", f"let supply = {corner.vdd}",
+              "let strobes = vector(%d)" % MAX_WINDOW]
+    lines += [f"let strobes[{index}] = {(cycle + 1) * CYCLE:g} - 0.2n" for index, cycle in enumerate(first.counts)]
     lines += ["while count le %d" % MAX_WINDOW,
-              f"  let tcmp = {CYCLE:g} * ({first.counts[0] + 1} + 2 * (count - 1)) - 0.2n",
+              "  let tcmp = strobes[count - 1]",
               "  meas tran cmp_count find v(cmp) at=$&tcmp",
               "  if below eq 1", "    if cmp_count gt supply / 2", "      let window = count",
               "    else", "      let below = 0", "    end", "  end",
@@ -288,7 +295,7 @@ def noise(corner, window, gate_gain, lnta_amplitude):
     frequency, density = spice.read_table(corner.folder / "noise_read.txt", 1)
     _, gates = spice.read_table(corner.folder / "noise_gates.txt", 1)
     duration = window * CYCLE
-    spacing = (window + 3) * CYCLE
+    spacing = (window + 2) * CYCLE
     # per-reading share of a comparison between two readings one evaluation apart
     weight = (duration / capacitance * np.sinc(frequency * duration)) ** 2 * 2 * np.sin(np.pi * frequency * spacing) ** 2
     variance = float(np.trapezoid(density[:, 0] ** 2 * weight, frequency))
@@ -314,9 +321,9 @@ def main():
     readings = Readings(schedule, time, column, corner.vdd)
     named = {evaluation["name"]: evaluation for evaluation in schedule.evaluations}
 
-    # START integrated over the window during ranging
+    # START integrated over the window during ranging, read as the strobe cycle that tests it begins
     reset = value(time, column["va"], schedule.reset_end * CYCLE - 0.2e-9)
-    reading_start = readings.level("a", schedule.counts[window - 1]) - reset
+    reading_start = value(time, column["va"], schedule.counts[window - 1] * CYCLE) - reset
     reading = {name: readings.reading(evaluation) for name, evaluation in named.items()}
 
     errors = 0

@@ -22,8 +22,7 @@ module cal_search #(
     IDLE,
     AUTOZERO,
     PRESET,
-    RANGE_INT,
-    RANGE_STROBE,
+    RANGE,
     APPLY,
     SETTLE,
     INTEGRATE,
@@ -56,7 +55,7 @@ module cal_search #(
   logic       take_best;
   logic       use_code_q;
   logic       have_best;
-  logic       strobe_early, strobe_late;
+  logic       strobe_early, strobe_toggle, strobe_copy;
   logic       rst_whole, rst_settle, rst_late;
   logic       load_code, load_q, clamp_q, settle_q, settle_late;
 
@@ -64,10 +63,19 @@ module cal_search #(
   logic load_start;
   logic below;
   logic at_limit;
+  logic spec_load;
+  logic [5:0] spec_code;
 
   assign armed      = arm[1];
   assign load_start = (state == IDLE) && armed && warm == 5'(WARMUP - 1);
   assign at_limit   = up ? (trial == CODE_MAX) : (trial == 6'd0);
+
+  // The code that the next trial takes if this one wins goes into the bank at the
+  // start of the compare cycle, while V_A and V_B are frozen, so a step costs no
+  // separate apply cycle. After the first evaluation it is START + 1 (START - 1 from 63).
+  assign spec_code = first_eval ? ((trial == CODE_MAX) ? trial - 6'd1 : trial + 6'd1)
+                                : (up ? trial + 6'd1 : trial - 6'd1);
+  assign spec_load = state_next == COMPARE && state != COMPARE && (first_eval || !at_limit);
 
   // CMP is 1 when V_A < V_B, and the selected capacitor holds the reading
   // that is being made, so that reading is the lower one when cmp differs from det_sel
@@ -100,20 +108,20 @@ module cal_search #(
         if (az_count == 5'(AZ_CYCLES - 1)) state_next = PRESET;
 
       PRESET: begin
-        state_next = RANGE_INT;
+        state_next = RANGE;
         count_next = 4'd1;
       end
 
-      RANGE_INT: state_next = RANGE_STROBE;
-
-      RANGE_STROBE: begin
-        if (below && count < WINDOW_MAX) begin
-          state_next = RANGE_INT;
+      // START integrates without a break; the strobe in cycle c + 1 tests count c,
+      // half a cycle late, so the window errs short
+      RANGE: begin
+        if (count == 4'd1 || (below && count < WINDOW_MAX + 4'd1)) begin
+          state_next = RANGE;
           count_next = count + 4'd1;
         end else begin
           // the window is the last count that stayed below VRNG, at least one
           state_next      = APPLY;
-          window_next     = (below || count == 4'd1) ? count : count - 4'd1;
+          window_next     = below ? count - 4'd1 : (count == 4'd2 ? 4'd1 : count - 4'd2);
           first_eval_next = 1'b1;
         end
       end
@@ -133,17 +141,12 @@ module cal_search #(
       COMPARE: begin
         if (first_eval) begin
           // START is held whatever the latch says
-          state_next      = APPLY;
+          state_next      = SETTLE;
           sel_next        = !det_sel;
           first_eval_next = 1'b0;
           first_step_next = 1'b1;
-          if (trial == CODE_MAX) begin
-            up_next    = 1'b0;
-            trial_next = trial - 6'd1;
-          end else begin
-            up_next    = 1'b1;
-            trial_next = trial + 6'd1;
-          end
+          up_next         = trial != CODE_MAX;
+          trial_next      = spec_code;
         end else if (below) begin
           best_next       = trial;
           take_best       = 1'b1;
@@ -152,8 +155,8 @@ module cal_search #(
           if (at_limit) begin
             state_next = FINISHED;
           end else begin
-            state_next = APPLY;
-            trial_next = up ? trial + 6'd1 : trial - 6'd1;
+            state_next = SETTLE;
+            trial_next = spec_code;
           end
         end else if (first_step && up && best != 6'd0) begin
           state_next      = APPLY;
@@ -221,40 +224,46 @@ module cal_search #(
     end else begin
       det_az       <= state_next == AUTOZERO;
       det_preset   <= (state_next == AUTOZERO && !az_last) || state_next == PRESET;
-      det_int      <= state_next == RANGE_INT || state_next == INTEGRATE;
+      det_int      <= state_next == RANGE || state_next == INTEGRATE;
       rst_whole    <= state_next == PRESET;
       rst_settle   <= state_next == SETTLE;
-      strobe_early <= state_next == RANGE_STROBE || state_next == COMPARE;
+      strobe_early <= (state_next == RANGE && count_next != 4'd1) || state_next == COMPARE;
       done         <= state_next == FINISHED;
       if (load_start) use_code_q <= 1'b1;
     end
   end
 
-  // The latch fires half a cycle into the strobe cycle, on voltages that have
-  // been frozen since the integration stopped, and releases at the end of it.
-  // The trial's reset keeps to the second half of the settle cycle, where the
-  // detector has always seen it. Each gate combines flip-flops on opposite
-  // edges, so its output is clean.
+  // The latch fires half a cycle into each strobe cycle and releases at the end
+  // of it, also in consecutive cycles while ranging. In a compare cycle the
+  // voltages have been frozen since the integration stopped. The trial's reset
+  // keeps to the second half of the settle cycle, where the detector has always
+  // seen it. Each gate combines flip-flops on opposite edges, so its output is clean.
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      strobe_late <= 1'b0;
-      rst_late    <= 1'b0;
-      settle_late <= 1'b0;
+      strobe_toggle <= 1'b0;
+      rst_late      <= 1'b0;
+      settle_late   <= 1'b0;
     end else begin
-      strobe_late <= strobe_early;
+      if (strobe_early) strobe_toggle <= !strobe_toggle;
       rst_late    <= rst_settle;
       settle_late <= settle_q;
     end
   end
 
-  assign strobe  = strobe_early & strobe_late;
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) strobe_copy <= 1'b0;
+    else          strobe_copy <= strobe_toggle;
+  end
+
+  assign strobe  = strobe_toggle ^ strobe_copy;
   assign det_rst = rst_whole | (rst_settle & rst_late);
 
   // The finger gates take about 3.4 ns at slow to settle after a carry, and the
   // charge they inject lifts the midpoints for about 0.2 us unless it is drained.
   // The clamp is therefore held from the edge that loads a code to the middle of
-  // the next cycle, and it opens half a cycle before DET_INT rises.
-  assign load_code = state_next == APPLY || (state_next == FINISHED && state != FINISHED) || load_start;
+  // the next cycle, and it opens half a cycle before DET_INT rises. A code loaded
+  // in the cycle after another keeps the clamp closed for its own 7.5 ns.
+  assign load_code = state_next == APPLY || spec_load || (state_next == FINISHED && state != FINISHED) || load_start;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
@@ -264,7 +273,7 @@ module cal_search #(
     end else begin
       load_q   <= load_code;
       clamp_q  <= load_code | load_q;
-      settle_q <= load_q;
+      settle_q <= load_q & ~load_code;
     end
   end
 
@@ -286,6 +295,7 @@ module cal_search #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                      code_q <= 6'd0;
     else if (state_next == APPLY)    code_q <= trial_next;
+    else if (spec_load)              code_q <= spec_code;
     else if (state_next == FINISHED) code_q <= best_next;
     else if (load_start)             code_q <= start_code;
   end

@@ -40,13 +40,14 @@ module tb_cal_search;
   // detector model: two capacitors, the selected one integrates and resets
   real gain = 0.1;
   int  optimum = 20;
+  real skew = 0.2;
   real va = 0.0;
   real vb = 0.0;
 
   // one clear minimum, a little above the optimum code so that it is unique
   function automatic real response(input int trial);
     real offset;
-    offset = trial - (optimum + 0.2);
+    offset = trial - (optimum + skew);
     return 1.0 + 0.05 * offset * offset;
   endfunction
 
@@ -82,9 +83,11 @@ module tb_cal_search;
       $display("FAIL det_sel changed while det_rst was high (t=%0t)", $time);
     end
 
-  // the bank is clamped over every code change and open a half cycle before any integration
+  // the bank is clamped over every code change, for 7.5 ns after the last one, and open a half cycle
+  // before any integration
   realtime clamp_rise = 0;
   realtime clamp_fall = -1000;
+  realtime code_change = -1000;
   logic [5:0] code_before = 6'd0;
   bit         running_before = 1'b0;
   int         clamps = 0;
@@ -94,11 +97,15 @@ module tb_cal_search;
     clamps++;
   end
 
+  always @(code) code_change = $realtime;
+
   always @(negedge clamp) begin
     clamp_fall = $realtime;
-    if (rst_n && cal_en && clamp_fall - clamp_rise != 3 * HALF_PERIOD) begin
+    if (rst_n && cal_en && clamp_fall - clamp_rise != 3 * HALF_PERIOD
+        && !(code_change > clamp_rise && clamp_fall - code_change == 3 * HALF_PERIOD)) begin
       failed++;
-      $display("FAIL clamp high for %0.2f ns (t=%0t)", clamp_fall - clamp_rise, $time);
+      $display("FAIL clamp high for %0.2f ns, %0.2f ns after the last code change (t=%0t)",
+               clamp_fall - clamp_rise, clamp_fall - code_change, $time);
     end
   end
 
@@ -160,7 +167,7 @@ module tb_cal_search;
         $display("FAIL window %0d cycles at code %0d, expected %0d", integration, code,
                  expected_window(trials[0]));
       end
-      if (trials.size() > 1 && (cmp ^ det_sel)) best_seen = code;
+      if (trials.size() > 1 && (cmp ^ det_sel)) best_seen = trials[$];
       sel_due     = det_sel ^ (trials.size() == 1 || (cmp ^ det_sel));
       sel_pending = 1'b1;
     end
@@ -284,7 +291,8 @@ module tb_cal_search;
       finish_check($sformatf("window %0d", j));
     end
 
-    // calibration time from START = optimum + 4, shortest and longest window
+    // calibration time from START = optimum + 4, shortest and longest window, and with the
+    // detector's least reading one code below the optimum, which takes an eighth evaluation
     foreach (timed_windows[j]) begin
       cal_en = 1'b0;
       tick();
@@ -303,6 +311,20 @@ module tb_cal_search;
       check(clamps == 9, $sformatf("timed, window %0d: clamped at START, at each trial and at the end", timed_windows[j]));
       check(cycles * 2 * HALF_PERIOD <= 600.0, $sformatf("timed, window %0d: within 600 ns", timed_windows[j]));
     end
+    cal_en = 1'b0;
+    tick();
+    optimum = 20;
+    skew = -0.8;
+    gain = VRNG / 8.5 / response(24);
+    start_code = 6'd24;
+    cal_en = 1'b1;
+    for (cycles = 0; cycles < MAX_CYCLES && !done; cycles++) tick();
+    $display("calibration from START = optimum + 4 with N = 8, landing one code low: %0d cycles, %0.0f ns",
+             cycles, cycles * 2 * HALF_PERIOD);
+    check(done && code == 6'd19, "timed, landing one code low: code 19");
+    check(trials.size() == 8, "timed, landing one code low: eight evaluations");
+    check(cycles * 2 * HALF_PERIOD <= 600.0, "timed, landing one code low: within 600 ns");
+    skew = 0.2;
 
     // ends of the bank
     calibrate(0, 0, 0.1);

@@ -38,40 +38,41 @@ CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles 
 |---|---|---|---|
 | auto-zero | AZ_CYCLES | det_az, det_preset in all but the last cycle, clamp in the first one and a half | the detector stores its error current and C_B is loaded with VRNG; the squarer's gates are held at their bias while both are high, so the cell samples once more with the gates free |
 | preset | 1 | det_preset, det_rst | C_B is loaded with VRNG again, C_A is reset, nothing integrates |
-| ranging count | 2 a count | det_int, then strobe | START is integrated one more cycle on C_A and compared with VRNG |
-| evaluation | N + 3 | see below | one code is read and compared with the held reading |
+| ranging | N + 1, at most 9 | det_int, strobe from the second cycle | START is integrated on C_A without a break, and the strobe in each cycle compares the count before it with VRNG |
+| evaluation | N + 2 or N + 3 | see below | one code is read and compared with the held reading |
 
-Ranging stops at the first count that passes VRNG or after eight counts. The window N is the last count that stayed below VRNG, at least 1 and at most 8. Every evaluation then takes N + 3 cycles.
+The strobe in ranging cycle c + 1 tests count c. It fires half a cycle into that cycle while C_A still integrates, so it sees about c + 0.5 cycles of START, and the window errs short. Ranging stops at the first count that passes VRNG or when count 8 has been tested. The window N is the last count that stayed below VRNG, at least 1 and at most 8.
 
 | Cycle | Outputs high | Action |
 |---|---|---|
-| 1 (apply) | clamp | the trial code is applied while the bank's midpoints are held at VSS |
-| 2 (settle) | clamp in the first half, det_rst in the second half | the clamps open and the trial's capacitor is reset |
-| 3 to N + 2 | det_int | integration on the trial's capacitor |
-| N + 3 (compare) | strobe, second half only | the latch compares V_A and V_B, frozen since the integration stopped |
+| apply | clamp | the trial code is applied while the bank's midpoints are held at VSS |
+| settle | clamp in the first half, det_rst in the second half | the clamps open and the trial's capacitor is reset |
+| N cycles | det_int | integration on the trial's capacitor |
+| compare | strobe, second half only, and clamp | the latch compares V_A and V_B, frozen since the integration stopped, while the next trial's code is applied |
 
-CMP is sampled at the clock edge that ends the compare cycle, and that edge already starts the next evaluation. When the trial wins, its capacitor becomes the held one and det_sel flips at that edge, so the next trial goes to the other capacitor and nothing is copied. When it loses, det_sel stays. The first evaluation measures START on C_A and always holds it.
+The compare cycle loads the code that the next trial takes if this one wins (one step further in the search's direction, START + 1 after START), so that trial needs no apply cycle of its own and an evaluation takes N + 2 cycles. Only START's evaluation, which follows the ranging, and the first step down after the step up lost have an apply cycle, and take N + 3. CMP is sampled at the clock edge that ends the compare cycle. When the trial wins, its capacitor becomes the held one and det_sel flips at that edge, so the next trial goes to the other capacitor and nothing is copied. When it loses, det_sel stays and the loaded code is dropped again. The first evaluation measures START on C_A and always holds it.
 
 The search steps up from START while each code beats the held one. If the first step up loses, it steps down from START instead. From START = 63 it steps down first, and from 0 it steps up only. It stops at the first loss or at code 0 or 63, keeps the best code and raises DONE. A winning trial becomes the best code at the edge that ends its compare cycle.
 
 ## Timing exceptions
 
-STROBE is the AND of a control registered on the rising edge and its copy on the falling edge, so it is high only in the second half of its cycle. The latch thus fires 2.5 ns after the integration stopped and has released before the next apply cycle.
+STROBE is the XOR of a falling-edge register that toggles in every strobe cycle and its copy on the rising edge, so it is high only in the second half of each strobe cycle, also in consecutive ones. In a compare cycle the latch thus fires 2.5 ns after the integration stopped, and it has released when the next cycle begins.
 
-CLAMP rises on every edge that loads a new code into the bank and falls at the middle of the following cycle, 7.5 ns later. The bank's finger gates take 3.4 ns at slow and 3.0 ns at fast to come within 5 % of their level after a carry, and the charge they inject onto the midpoints would otherwise drain through the bias resistors with a time constant near 0.2 us. A clamp that opened at the middle of the apply cycle let the gates inject after it had opened, and one that opened with DET_INT left the first integration cycle reading a partly clamped bank. CLAMP falls 2.5 ns before DET_INT rises, which leaves the clamps' gate resistors time to turn them off. CLAMP is also raised when a search loads START (at the start of the auto-zero) and when it returns the best code at DONE, so the bank settles there too. It is the AND of a rising-edge register and the inverse of a falling-edge one, so it is free of glitches.
+CLAMP rises on every edge that loads a new code into the bank and falls at the middle of the following cycle, 7.5 ns later. A code loaded in the cycle after another (a dropped trial code followed by the first step down, or by the best code at DONE) keeps it high until 7.5 ns after the second load. The bank's finger gates take 3.4 ns at slow and 3.0 ns at fast to come within 5 % of their level after a carry, and the charge they inject onto the midpoints would otherwise drain through the bias resistors with a time constant near 0.2 us. A clamp that opened at the middle of the apply cycle let the gates inject after it had opened, and one that opened with DET_INT left the first integration cycle reading a partly clamped bank. CLAMP falls 2.5 ns before DET_INT rises, which leaves the clamps' gate resistors time to turn them off. CLAMP is also raised when a search loads START (at the start of the auto-zero) and when it returns the best code at DONE, so the bank settles there too. It is the AND of a rising-edge register and the inverse of a falling-edge one, so it is free of glitches.
 
-The trial's reset is gated to the second half of the settle cycle, so the detector sees the same reset as it did before the settle cycle was added, and det_sel, which changes at the start of the apply cycle, has had 7.5 ns to reach the detector. In the preset cycle det_sel does not change and det_rst is high for the whole cycle.
+The trial's reset is gated to the second half of the settle cycle, so det_sel, which changes at the start of the settle cycle (or of the apply cycle), has had 2.5 ns to reach the detector. In the preset cycle det_sel does not change and det_rst is high for the whole cycle.
 
 ## Calibration time
 
-A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1). With the synchroniser, warm-up and auto-zero (23 cycles), the preset (1), the ranging (2 min(N + 1, 8) cycles) and the evaluations, it takes 24 + 2 min(N + 1, 8) + 7 (N + 3) cycles from the rise of CAL_EN to DONE.
+A search from START = optimum + 4 makes seven evaluations (START, START + 1, then START - 1 down to optimum - 1), two of them with an apply cycle. When the detector's least reading lies one code below the optimum, the search takes that code too and makes eight. With the synchroniser, warm-up and auto-zero (23 cycles), the preset (1), the ranging and the evaluations, the directed testbench counts these cycles from the rise of CAL_EN to DONE.
 
-| N | Cycles | Time at 200 MHz |
-|---|---|---|
-| 1 | 56 | 280 ns |
-| 8 | 117 | 585 ns |
+| N | Evaluations | Cycles | Time at 200 MHz |
+|---|---|---|---|
+| 1 | 7 | 50 | 250 ns |
+| 8 | 7 | 105 | 525 ns |
+| 8 | 8 | 115 | 575 ns |
 
-Both counts are printed by the directed testbench (`python3 -m pytest -q tests/test_logic.py`, or Icarus on tests/logic/tb_cal_search.sv), which also checks the 600 ns limit of the specification's calibration row.
+The counts are printed by the directed testbench (`python3 -m pytest -q tests/test_logic.py`, or Icarus on tests/logic/tb_cal_search.sv), which also checks them against the 600 ns of the project's calibration_time row. Before the next code was loaded in the compare cycle and the ranging ran without a break, the same searches took 280, 585 and about 640 ns, and the last one missed the row (see the failure note on the calibration time).
 
 ## Enable, clock and reset
 

@@ -37,7 +37,7 @@ DET_RST clears the selected capacitor to VSS through a 4 um / 0.13 um switch, wh
 
 ## Sequence
 
-After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A one cycle at a time, with a strobe in the second half of the following cycle, and the window N is the last count that still reads below VRNG. Each evaluation is then an apply cycle with CLAMP high, a settle cycle with CLAMP high in its first half and DET_RST high on the trial's capacitor in its second half, N cycles with DET_INT high and one cycle with the strobe.
+After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A without a break, with a strobe in the second half of every cycle from the second, and the window N is the last count that still reads below VRNG. Kickback from the strobes lands on C_A while it integrates, as it did between the counts of the earlier ranging (see Limits). Each evaluation is then a settle cycle with CLAMP high in its first half and DET_RST high on the trial's capacitor in its second half, N cycles with DET_INT high and one cycle with the strobe. The bank's next code and CLAMP are applied in that strobe cycle, while V_A and V_B are frozen. START's evaluation, and the first step down after the step up lost, begin with an apply cycle of their own with CLAMP high.
 
 ## Levels
 
@@ -86,7 +86,7 @@ The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed bel
 
 ## Noise estimate
 
-ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 3 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted. GP, GN and GR keep their 3 kohm to VBS in the copy, so the 1 Gohm holds change nothing there, and only the cell's gate is set by its hold. The breakdown shows noise from RSP and RSN, so the rppd resistors are counted.
+ngspice transients carry no device noise, so noise_estimate_mv is an estimate from .noise. A copy of the detector's netlist brings out GP, GN, GR and the cell's gate, which the testbench holds at the levels of an operating point with the auto-zero closed, through 1 Gohm each. The controls are then set to integrate on C_A, VA is held at 0.2 V by a voltage source, and .noise gives the current into VA from 100 kHz to 2 GHz, with the preamplifier, squarer, replica, mirrors, cascodes, auto-zero cell and the bias cell's mirrors all in place. The spectrum is weighted by the window (a sinc of the window length T over the capacitance C, which an .ac run at 10 MHz gives) and by 2 sin^2(pi f D), where D is one evaluation (N + 2 cycles). This is the share of one reading in the comparison of two readings one evaluation apart, so noise that is slow against D is not counted. GP, GN and GR keep their 3 kohm to VBS in the copy, so the 1 Gohm holds change nothing there, and only the cell's gate is set by its hold. The breakdown shows noise from RSP and RSN, so the rppd resistors are counted.
 
 Noise near 3 GHz at the squarer gates beats with the tone into the reading, and .noise at the operating point cannot show that. For a square law, the rms of that term over a window T is 2 sqrt(S_g / T) / a_g times the signal part of the reading, with S_g the differential noise density at the gates near 3 GHz (from a second .noise) and a_g the tone's differential amplitude at the gates (the .ac gain at the optimum times the sweep's LNTA output). The signal part of the optimum's reading is found from START's and the optimum's readings against their detected power in the sweep. The estimate is the root sum of squares of the two terms, and comparison_noise_pct is sqrt(2) times the estimate over the optimum's reading.
 

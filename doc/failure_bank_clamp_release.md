@@ -13,7 +13,7 @@ Fix: the clamp has a pin of its own (CLAMP), driven by cal_search and buffered b
 | tt | 0.29 % | 0.030 % | 0.27 mV |
 | slow_cold | 0.69 % | 0.078 % | 0.36 mV |
 
-Both rows come from `signoff sim signoff/frontend.toml carry --corner slow` and `--corner fast` on the schematic, and the slow figures before the fix from the same command on the previous timing. The tt and slow_cold rows come from `signoff sim signoff/frontend.toml carry --corner tt,slow_cold -j 2` on commit c3ad4a0. The release is held by the row bank_clamp_release. The evaluation now takes N + 3 cycles, and a search from START = optimum + 4 at N = 8 takes 117 cycles (585 ns) in the directed testbench, within the 600 ns of the specification's calibration row.
+Both rows come from `signoff sim signoff/frontend.toml carry --corner slow` and `--corner fast` on the schematic, and the slow figures before the fix from the same command on the previous timing. The tt and slow_cold rows come from `signoff sim signoff/frontend.toml carry --corner tt,slow_cold -j 2` on commit c3ad4a0. The release is held by the row bank_clamp_release. The evaluation then took N + 3 cycles, and a search from START = optimum + 4 at N = 8 took 117 cycles (585 ns) in the directed testbench. The calibration logic reference gives the present timing, with the next code applied in the compare cycle.
 
 The fix did not mend the whole-circuit calibration at slow. `signoff sim signoff/frontend.toml frontend --corner slow` with the new timing measured START (29), lost at 30, won at 28 and lost at 27, as before, and left code 28 against the swept optimum 25 (cal_miss_codes 3). DONE rose 420.1 ns after CAL_EN at N = 8, and HRR3 at the code left was 26.6 dB. detlatch at slow (`signoff sim signoff/frontend.toml detlatch --corner slow`) still makes the two wrong decisions on the side two codes below the optimum. In both, V_A - V_B just before the strobe has the sign that the right answer needs (3.2 and 2.2 mV), so the latch decided against a difference of 2 to 3 mV. The same run reads the code one below the optimum lower than the optimum (213.7 against 216.8 mV), gives a linearity of -9.7 %, and its carry check still reads 21.2 % at 32 and 32.7 % at 16, although the carry bench puts the bank's midpoints within 0.4 mV of a settled bank. A copy of detlatch at slow with CLAMP held low and the timing otherwise unchanged (not kept) made the same two wrong decisions (3.7 and 1.1 mV before the strobe), read the code one below the optimum lower as well (157.5 against 159.8 mV), and read 21.0 % and 43.8 % in the carry check. The release of the clamp is therefore not the cause of these, and the failure note on calibration on the whole circuit carries the case on.
 
