@@ -546,19 +546,33 @@ proc row_nets {units} {
 }
 
 # a row of transistors in units of nf fingers; returns the y above its levels
-proc mos_row {units y x0} {
-    upvar trunk trunk level_used level_used x_right x_right
+# with a down list every unit is strapped, and the listed nets go to levels under the row,
+# shared with the row beneath where its band has them
+proc mos_row {units y x0 {down {}}} {
+    upvar trunk trunk level_used level_used x_right x_right band band
     set kind [lindex $units 0 1]
     set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
     set nets [row_nets $units]
     if {[lsearch $nets $body] < 0} { lappend nets $body }
+    set up {}
+    set below {}
+    foreach n $nets {
+        if {[lsearch $down $n] < 0} {
+            lappend up $n
+        } elseif {[info exists band($n)]} {
+            set level($n) $band($n)
+        } else {
+            lappend below $n
+        }
+    }
+    if {[llength $below] > 0} { set y [expr {[stack_levels $below $y] + 1.0}] }
     set wf 0
     foreach u $units { set wf [expr {max($wf, double([lindex $u 2]) / [lindex $u 4])}] }
     set yc [expr {$y + $wf / 2.0 + 1.0}]
     set y_level [expr {$yc + $wf / 2.0 + 1.3}]
-    set y_level [stack_levels $nets $y_level]
-    set span($body) {}
+    set y_level [stack_levels $up $y_level]
     foreach n $nets { set span($n) {} }
+    set yt [expr {$y - 0.1}]
 
     set x [expr {$x0 + 1.6}]
     foreach u $units {
@@ -568,25 +582,50 @@ proc mos_row {units y x0} {
         place [$ukind $w $l $nf] $name $x $yc
         set wu [expr {double($w) / $nf}]
         lassign [strips $x $nf $l] drains sources
-        foreach xd $drains { riser $xd $yc $level($d) ; lappend span($d) $xd }
-        foreach xd $sources { riser $xd $yc $level($s) ; lappend span($s) $xd }
+        # a strapped row's dummies go straight to the body tie, so that no body level runs along the row
+        set dummy [expr {[llength $down] > 0 && "$d $g $s" eq "$body $body $body"}]
+        if {[llength $down] == 0} {
+            foreach xd $drains { riser $xd $yc $level($d) ; lappend span($d) $xd }
+            foreach xd $sources { riser $xd $yc $level($s) ; lappend span($s) $xd }
+        } elseif {$dummy} {
+            strap [lsort -real [concat $drains $sources]] $yc $yt 2
+        } elseif {$d eq $s} {
+            lappend span($d) [strap [lsort -real [concat $drains $sources]] $yc $level($d)]
+        } else {
+            lappend span($d) [strap $drains $yc $level($d)]
+            lappend span($s) [strap $sources $yc $level($s)]
+        }
+
+        # gate: top contacts, or bottom ones for a level under the row
         set yg [expr {$yc + $wu / 2.0 + 0.22}]
+        set yb [expr {2 * $yc - $yg}]
         set xe [expr {[lindex $drains 0] - 0.7}]
         set xg [expr {$x + ($nf - 1) * $p / 2.0 + 0.13}]
-        rect metal1 [expr {$xe - 0.15}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
-        stack $xe $yg 1 2 0.2 0.05
-        vwire metal2 $xe $yg $level($g) 0.2
-        stack $xe $level($g) 2 3 0.2 0.05
-        lappend span($g) $xe
-        set yb [expr {2 * $yc - $yg}]
-        rect metal1 [expr {$x - ($nf - 1) * $p / 2.0 - 0.25}] [expr {$yb - 0.105}] [expr {$x + ($nf - 1) * $p / 2.0 + 0.25}] [expr {$yb + 0.105}]
+        set xh [expr {$x + ($nf - 1) * $p / 2.0 + 0.25}]
+        set yl [expr {$dummy ? $yt : $level($g)}]
+        if {$yl > $yc} {
+            rect metal1 [expr {$xe - 0.15}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
+            rect metal1 [expr {2 * $x - $xh}] [expr {$yb - 0.105}] $xh [expr {$yb + 0.105}]
+            set yr $yg
+        } else {
+            rect metal1 [expr {2 * $x - $xg}] [expr {$yg - 0.105}] $xg [expr {$yg + 0.105}]
+            rect metal1 [expr {$xe - 0.15}] [expr {$yb - 0.105}] $xh [expr {$yb + 0.105}]
+            set yr $yb
+        }
+        stack $xe $yr 1 2 0.2 0.05
+        vwire metal2 $xe $yr $yl 0.2
+        if {$dummy} {
+            stack $xe $yl 1 2 0.2 0.05
+        } else {
+            stack $xe $yl 2 3 0.2 0.05
+            lappend span($g) $xe
+        }
         set x [expr {$x + $nf * $p / 2.0 + 0.5}]
     }
     set x_end [expr {$x + 0.6}]
     set x_right [expr {max($x_right, $x_end)}]
 
     # body tie under the row
-    set yt [expr {$y - 0.1}]
     if {$kind eq "nmos"} {
         tap $x0 $yt $x_end
     } else {
@@ -599,6 +638,8 @@ proc mos_row {units y x0} {
     lappend span($body) [expr {$x0 + 0.3}]
 
     foreach n $nets { level_line $n $level($n) $span($n) }
+    array unset band
+    foreach n $up { set band($n) $level($n) }
     return [expr {$y_level + 0.6}]
 }
 
@@ -609,15 +650,23 @@ proc net_pitch {n} {
 
 proc level_width {n} { return [expr {[net_pitch $n] > 1 ? 1.0 : 0.4}] }
 
+# levels of the two sides run a row's length side by side, so they are kept apart
+proc level_gap {a b} {
+    set sides [expr {([lsearch {OUTP OUTN XP XN} $a] >= 0) + ([lsearch {OUTP OUTN XP XN} $b] >= 0)}]
+    return [lindex {0.4 1.0 2.0} $sides]
+}
+
 # levels from y upwards, spaced by their widths; returns the y above the last
 proc stack_levels {nets y} {
     upvar level level
     set previous 0
+    set last ""
     foreach n $nets {
         set w [level_width $n]
-        set y [expr {$y + ($previous + $w) / 2.0 + ($previous > 0 ? 0.4 : 0)}]
+        set y [expr {$y + ($previous + $w) / 2.0 + ($previous > 0 ? [level_gap $last $n] : 0)}]
         set level($n) $y
         set previous $w
+        set last $n
     }
     return [expr {$y + $previous / 2.0}]
 }
@@ -628,6 +677,28 @@ proc riser {x y yl} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     vwire metal2 $x [expr {$y - 0.15}] $yl 0.2
     stack $x $yl 2 3 0.2 0.05
+}
+
+# strips joined on Metal2 near the end that faces their level, with one riser; returns its x
+# the riser leaves left of the middle going up and right of it going down, so that two rows
+# sharing a band never put risers of two nets on one line
+proc strap {xs y yl {top 3}} {
+    set o [expr {$yl > $y ? 1 : -1}]
+    if {[llength $xs] == 1} {
+        set xr [expr {$xs - $o * 0.26}]
+    } else {
+        set xr [lindex $xs [expr {$o > 0 ? 0 : "end"}]]
+    }
+    foreach xd $xs {
+        rect metal1 [expr {$xd - 0.13}] [expr {$y + $o * 0.85}] [expr {$xd + 0.13}] [expr {$y + $o * 1.55}]
+        rect via1 [expr {$xd - 0.1}] [expr {$y + $o * 0.9}] [expr {$xd + 0.1}] [expr {$y + $o * 1.5}]
+    }
+    set x1 [expr {min([lindex $xs 0], $xr) - 0.13}]
+    set x2 [expr {max([lindex $xs end], $xr) + 0.13}]
+    rect metal2 $x1 [expr {$y + $o * 0.8}] $x2 [expr {$y + $o * 1.6}]
+    vwire metal2 $xr [expr {$y + $o * 1.2}] $yl 0.2
+    stack $xr $yl [expr {$top - 1}] $top 0.2 0.05
+    return $xr
 }
 
 # a level on Metal3 from its terminals out to the net's trunk
@@ -687,29 +758,31 @@ proc draw_lnta {x0 y0} {
     foreach n $nets {
         set w [expr {[net_pitch $n] > 1 ? 1.6 : 0.6}]
         if {$n eq "XN" || $n eq "XP"} { set w 4.0 }
-        set x [expr {$x - $w / 2.0}]
+        set gap [expr {[lsearch {OUTP OUTN XP XN} $n] >= 0 ? 2.0 : 0.6}]
+        set x [expr {$x - $w / 2.0 - $gap + 0.6}]
         set trunk($n) $x
         set trunk_w($n) $w
-        set x [expr {$x - $w / 2.0 - 0.6}]
+        set x [expr {$x - $w / 2.0 - $gap}]
         set level_used($n) {}
     }
     set x_left [expr {$x + 0.6}]
 
-    # input pair, interdigitated between dummies
+    # input pair, interdigitated between dummies in the cascodes' order, so that each column has one side
     set x_right $x0
     set y $y0
     set units [list [list DL1 nmos 12 0.13 2 VSS VSS VSS]]
     for {set i 0} {$i < 23} {incr i} {
-        lappend units [list M1P_$i nmos 12 0.13 2 XN GP VSS] [list M1N_$i nmos 12 0.13 2 XP GN VSS]
+        set pair [list [list M1P_$i nmos 12 0.13 2 XN GP VSS] [list M1N_$i nmos 12 0.13 2 XP GN VSS]]
+        lappend units {*}[expr {$i % 2 ? [lreverse $pair] : $pair}]
     }
     lappend units [list DR1 nmos 12 0.13 2 VSS VSS VSS]
-    set y [mos_row $units $y $x0]
+    set y [mos_row $units $y $x0 {VSS GP GN}]
 
-    # cascodes, three rows
+    # cascodes, three rows; rows 1 and 2 start alike, so that each output's level is the near one in one band
     for {set r 0} {$r < 3} {incr r} {
         set units [list [list DL2_$r nmos 8 0.13 2 VSS VSS VSS]]
         for {set i 0} {$i < 24} {incr i} {
-            set a [expr {($r + $i) % 2 ? "N" : "P"}]
+            set a [expr {(min($r, 1) + $i) % 2 ? "N" : "P"}]
             set b [expr {$a eq "P" ? "N" : "P"}]
             foreach side [list $a $b] {
                 if {$side eq "P"} {
@@ -720,7 +793,25 @@ proc draw_lnta {x0 y0} {
             }
         }
         lappend units [list DR2_$r nmos 8 0.13 2 VSS VSS VSS]
-        set y [mos_row $units $y $x0]
+        set y [mos_row $units $y $x0 [expr {$r == 1 ? {OUTN OUTP} : {XN XP VCAS VSS}}]]
+    }
+
+    # output sense resistors and loads right above the cascodes, so that the output trunks stay short
+    set y [res_row {RSP RSN} $y $x0]
+    set y [expr {$y + 1.5}]
+
+    # loads in the order M3P M3N M3N M3P, so that only half the neighbours belong to the other output
+    for {set r 0} {$r < 2} {incr r} {
+        set units [list [list DL3_$r pmos 8 0.3 2 VDD VDD VDD]]
+        for {set i 0} {$i < 45} {incr i} {
+            if {(($i + 1) / 2 + $r) % 2 == 0} {
+                lappend units [list M3P_${r}_$i pmos 8 0.3 2 OUTN VPG SLN]
+            } else {
+                lappend units [list M3N_${r}_$i pmos 8 0.3 2 OUTP VPG SLP]
+            }
+        }
+        lappend units [list DR3_$r pmos 8 0.3 2 VDD VDD VDD]
+        set y [expr {[mos_row $units $y $x0 [expr {$r == 1 ? {OUTN OUTP} : {SLN SLP VPG VDD}}]] + 1.0}]
     }
 
     # common-mode pair and bias
@@ -730,26 +821,11 @@ proc draw_lnta {x0 y0} {
     }
     set y [mos_row $units $y $x0]
     set y [mos_row [lnta_row_units {MB0 MB1 MB2 MCR MB3 MLS}] [expr {$y + 0.5}] $x0]
-
-    # loads, two rows
-    set y [expr {$y + 1.5}]
-    for {set r 0} {$r < 2} {incr r} {
-        set units [list [list DL3_$r pmos 8 0.3 2 VDD VDD VDD]]
-        for {set i 0} {$i < 45} {incr i} {
-            if {($i + $r) % 2 == 0} {
-                lappend units [list M3P_${r}_$i pmos 8 0.3 2 OUTN VPG SLN]
-            } else {
-                lappend units [list M3N_${r}_$i pmos 8 0.3 2 OUTP VPG SLP]
-            }
-        }
-        lappend units [list DR3_$r pmos 8 0.3 2 VDD VDD VDD]
-        set y [expr {[mos_row $units $y $x0] + 1.0}]
-    }
-    set y [mos_row [lnta_row_units {MP0 MP1}] $y $x0]
+    set y [mos_row [lnta_row_units {MP0 MP1}] [expr {$y + 1.5}] $x0]
     set y [mos_row [lnta_row_units {MPD MPD2}] [expr {$y + 1.0}] $x0]
 
     # resistors
-    set y [res_row {RX RBP RBN RLN RLP RSP RSN RD RD2 RLS} [expr {$y + 1.0}] $x0]
+    set y [res_row {RX RBP RBN RLN RLP RD RD2 RLS} [expr {$y + 1.0}] $x0]
 
     # capacitors right of the rows: bottom plates by Metal5, VDD's top plate by TopMetal1
     global lnta_cap
@@ -866,6 +942,9 @@ proc draw_core {} {
     via_array bwp via6 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
     pin BWP metal7 [expr {$x_xp - 3.0}] [expr {$yb + 24.0}] [expr {$x_xp + 3.0}] [expr {$yb + 40.0}]
     set squares(bwp) 0.0
+
+    # XP's trunk reaches only the cascode rows' levels, so it is carried up to the pad
+    vwire metal4 $x_xp [lindex $lnta(span,XP) end] [expr {$yb + 25.0}] 4.0
 
     # supplies of the bank to the LNTA's trunks
     foreach n {VSS VDD} {
