@@ -64,10 +64,10 @@ class Schedule:
         if ranging:
             self.add(code=start_code, drst=1, dpreset=1)
             self.reset_end = len(self.cycles)
-            # START integrates without a break, and the strobe in the cycle after a count tests it
+            # START integrates without a break, and the strobe at the start of the cycle after a count tests it
             self.add(code=start_code, dint=1)
             for _ in range(MAX_WINDOW):
-                self.add(code=start_code, dint=1, dstrobe=1)
+                self.add(code=start_code, dint=1, dstrobe=1, early=1)
                 self.counts.append(len(self.cycles) - 1)
         self.ranging_end = len(self.cycles)
 
@@ -97,12 +97,16 @@ class Schedule:
         return cycle.get(pin, 0)
 
     def pwl(self, pin):
-        # levels change just after the rising clock edge; STROBE is high only in the cycle's second half
+        # levels change just after the rising clock edge; STROBE is high only in the cycle's second half,
+        # or in its first half while ranging
         points = [(0.0, self.level(pin, 0))]
         for index in range(len(self.cycles) + 1):
             edge = index * CYCLE + SETTLE
             settle = index < len(self.cycles) and self.cycles[index].get("settle")
-            if pin == "dstrobe" or (pin == "drst" and settle):
+            early = index < len(self.cycles) and self.cycles[index].get("early")
+            if pin == "dstrobe" and early:
+                changes = [(edge, 1), (index * CYCLE + CYCLE / 2 + SETTLE, 0)]
+            elif pin == "dstrobe" or (pin == "drst" and settle):
                 high = self.level(pin, index) if index < len(self.cycles) else 0
                 changes = [(edge, 0), (index * CYCLE + CYCLE / 2 + SETTLE, high)]
             elif pin == "clamp" and settle:

@@ -55,7 +55,7 @@ module cal_search #(
   logic       take_best;
   logic       use_code_q;
   logic       have_best;
-  logic       strobe_early, strobe_toggle, strobe_copy;
+  logic       compare_early, compare_late, range_toggle, range_copy;
   logic       rst_whole, rst_settle, rst_late;
   logic       load_code, load_q, clamp_q, settle_q, settle_late;
 
@@ -73,9 +73,11 @@ module cal_search #(
   // The code that the next trial takes if this one wins goes into the bank at the
   // start of the compare cycle, while V_A and V_B are frozen, so a step costs no
   // separate apply cycle. After the first evaluation it is START + 1 (START - 1 from 63).
+  // At code 0 or 63 the same code is loaded again, so every compare cycle is clamped.
   assign spec_code = first_eval ? ((trial == CODE_MAX) ? trial - 6'd1 : trial + 6'd1)
+                   : at_limit   ? trial
                                 : (up ? trial + 6'd1 : trial - 6'd1);
-  assign spec_load = state_next == COMPARE && state != COMPARE && (first_eval || !at_limit);
+  assign spec_load = state_next == COMPARE && state != COMPARE;
 
   // CMP is 1 when V_A < V_B, and the selected capacitor holds the reading
   // that is being made, so that reading is the lower one when cmp differs from det_sel
@@ -112,8 +114,8 @@ module cal_search #(
         count_next = 4'd1;
       end
 
-      // START integrates without a break; the strobe in cycle c + 1 tests count c,
-      // half a cycle late, so the window errs short
+      // START integrates without a break, and the strobe at the start of cycle c + 1
+      // tests count c
       RANGE: begin
         if (count == 4'd1 || (below && count < WINDOW_MAX + 4'd1)) begin
           state_next = RANGE;
@@ -218,7 +220,7 @@ module cal_search #(
       det_int      <= 1'b0;
       rst_whole    <= 1'b0;
       rst_settle   <= 1'b0;
-      strobe_early <= 1'b0;
+      compare_early <= 1'b0;
       done         <= 1'b0;
       use_code_q   <= 1'b0;
     end else begin
@@ -227,35 +229,38 @@ module cal_search #(
       det_int      <= state_next == RANGE || state_next == INTEGRATE;
       rst_whole    <= state_next == PRESET;
       rst_settle   <= state_next == SETTLE;
-      strobe_early <= (state_next == RANGE && count_next != 4'd1) || state_next == COMPARE;
+      compare_early <= state_next == COMPARE;
       done         <= state_next == FINISHED;
       if (load_start) use_code_q <= 1'b1;
     end
   end
 
-  // The latch fires half a cycle into each strobe cycle and releases at the end
-  // of it, also in consecutive cycles while ranging. In a compare cycle the
-  // voltages have been frozen since the integration stopped. The trial's reset
-  // keeps to the second half of the settle cycle, where the detector has always
-  // seen it. Each gate combines flip-flops on opposite edges, so its output is clean.
+  // In a compare cycle the latch fires half a cycle in, on voltages that have
+  // been frozen since the integration stopped, and releases at the end of it.
+  // While ranging it fires at the start of every cycle from the second, as the
+  // count before ends, and releases half a cycle later. The trial's reset keeps
+  // to the second half of the settle cycle, where the detector has always seen
+  // it. Each gate combines flip-flops on opposite edges, so its output is clean.
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      strobe_toggle <= 1'b0;
-      rst_late      <= 1'b0;
-      settle_late   <= 1'b0;
+      compare_late <= 1'b0;
+      range_copy   <= 1'b0;
+      rst_late     <= 1'b0;
+      settle_late  <= 1'b0;
     end else begin
-      if (strobe_early) strobe_toggle <= !strobe_toggle;
-      rst_late    <= rst_settle;
-      settle_late <= settle_q;
+      compare_late <= compare_early;
+      range_copy   <= range_toggle;
+      rst_late     <= rst_settle;
+      settle_late  <= settle_q;
     end
   end
 
   always_ff @(posedge clk or negedge clear_n) begin
-    if (!clear_n) strobe_copy <= 1'b0;
-    else          strobe_copy <= strobe_toggle;
+    if (!clear_n)                                       range_toggle <= 1'b0;
+    else if (state_next == RANGE && count_next != 4'd1) range_toggle <= !range_toggle;
   end
 
-  assign strobe  = strobe_toggle ^ strobe_copy;
+  assign strobe  = (compare_early & compare_late) | (range_toggle ^ range_copy);
   assign det_rst = rst_whole | (rst_settle & rst_late);
 
   // The finger gates take about 3.4 ns at slow to settle after a carry, and the

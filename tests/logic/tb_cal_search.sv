@@ -115,6 +115,20 @@ module tb_cal_search;
       $display("FAIL det_int rose %0.2f ns after the clamp opened (t=%0t)", $realtime - clamp_fall, $time);
     end
 
+  // ranging strobes fire as a count ends, while C_A integrates; compare strobes half a cycle after the
+  // integration stopped, with the bank clamped for the next code
+  always @(posedge strobe) begin
+    #0.01;
+    if (rst_n && cal_en && (det_int ? !clk : clk)) begin
+      failed++;
+      $display("FAIL strobe in the wrong half cycle (det_int %0b, clk %0b, t=%0t)", det_int, clk, $time);
+    end
+    if (rst_n && cal_en && !det_int && !clamp) begin
+      failed++;
+      $display("FAIL compare at code %0d without the clamp (t=%0t)", code, $time);
+    end
+  end
+
   always @(posedge det_rst) begin
     #0.01;
     if (clamp) begin
