@@ -198,3 +198,38 @@ These findings came from a reading of the first circuit with short runs of its o
      - medium
      - The core is drawn as one cell with the branch on TopMetal1 and TopMetal2; the drawing script prints the routes' resistance.
      - make layout (branch_route_ohm = 0.129 against 0.2). No row yet, because signoff judges a command bench only when it reads the netlist; listed as a tool row.
+
+Findings of the review of the calibration timing
+------------------------------------------------
+
+The next trial's code applied in the compare cycle and the ranging without frozen strobe cycles (see the failure note on the calibration time) were read by a reviewer who had no part in them, with the specification, the architecture, the calibration logic and detector references, the RTL and its directed testbench, and Icarus benches of the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - The ranging strobe fired half a cycle into the cycle after a count while C_A still integrated, so it saw about c + 0.5 cycles. A START that reads 513 mV over three cycles at tt against VRNG at 520 mV got a window of 2, not 3. The testbench's detector integrated in whole-cycle steps and could not see it.
+     - medium
+     - The ranging strobe fires in the first half of the cycle, as the count ends, from a toggling rising-edge register and its falling-edge copy. The compare strobe keeps the second half.
+     - the directed testbench checks that every strobe with DET_INT high falls in the first half cycle and every other one in the second (the first version fails it 388 times).
+   * - DR24
+     - The latch now fires onto C_A while it integrates during ranging, with a kick of 142 mV to 449 mV, and the compare cycle now loads a code and raises CLAMP as the integration stops. No detector run had seen either.
+     - medium
+     - None in the logic. The detector's bench follows the new schedule.
+     - detlatch at every corner in the continuous-integration run (n_window, reading_start_mv and the decision rows).
+   * - DR25
+     - At codes 0 and 63 no further code was loaded, so that trial's compare cycle ran without the clamp while every other reading's did, and the held and trial readings differed in their tails. At LO 1.5 GHz the optimum lies near codes 1 to 3.
+     - low
+     - Every compare cycle loads a code, the same one again at 0 and 63.
+     - the directed testbench checks the clamp at every compare strobe (the first version fails it at code 63).
+   * - DR26
+     - The calibration logic reference gave the ranging N + 1 cycles. It takes N + 2 when a count passes VRNG and 9 at N = 8.
+     - low
+     - The reference is corrected.
+     - the directed testbench's calibration times.

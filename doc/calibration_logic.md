@@ -38,17 +38,17 @@ CAL_EN passes a two-stage synchroniser, and the search then waits WARMUP cycles 
 |---|---|---|---|
 | auto-zero | AZ_CYCLES | det_az, det_preset in all but the last cycle, clamp in the first one and a half | the detector stores its error current and C_B is loaded with VRNG; the squarer's gates are held at their bias while both are high, so the cell samples once more with the gates free |
 | preset | 1 | det_preset, det_rst | C_B is loaded with VRNG again, C_A is reset, nothing integrates |
-| ranging | N + 1, at most 9 | det_int, strobe from the second cycle | START is integrated on C_A without a break, and the strobe in each cycle compares the count before it with VRNG |
+| ranging | N + 2, at most 9 | det_int, strobe in the first half of every cycle from the second | START is integrated on C_A without a break, and each strobe compares the count that has just ended with VRNG |
 | evaluation | N + 2 or N + 3 | see below | one code is read and compared with the held reading |
 
-The strobe in ranging cycle c + 1 tests count c. It fires half a cycle into that cycle while C_A still integrates, so it sees about c + 0.5 cycles of START, and the window errs short. Ranging stops at the first count that passes VRNG or when count 8 has been tested. The window N is the last count that stayed below VRNG, at least 1 and at most 8.
+The strobe at the start of ranging cycle c + 1 tests count c, as count c ends, and CMP is read at the end of that cycle. Ranging stops at the first count that passes VRNG or when count 8 has been tested, so it takes N + 2 cycles, or 9 at N = 8. The window N is the last count that stayed below VRNG, at least 1 and at most 8. Note that C_A integrates while the latch fires, so the latch's kick reaches it during ranging, which it never does in an evaluation.
 
 | Cycle | Outputs high | Action |
 |---|---|---|
 | apply | clamp | the trial code is applied while the bank's midpoints are held at VSS |
 | settle | clamp in the first half, det_rst in the second half | the clamps open and the trial's capacitor is reset |
 | N cycles | det_int | integration on the trial's capacitor |
-| compare | strobe, second half only, and clamp | the latch compares V_A and V_B, frozen since the integration stopped, while the next trial's code is applied |
+| compare | strobe, second half only, and clamp | the latch compares V_A and V_B, frozen since the integration stopped, while the next trial's code is applied (the same code again at 0 and 63) |
 
 The compare cycle loads the code that the next trial takes if this one wins (one step further in the search's direction, START + 1 after START), so that trial needs no apply cycle of its own and an evaluation takes N + 2 cycles. Only START's evaluation, which follows the ranging, and the first step down after the step up lost have an apply cycle, and take N + 3. CMP is sampled at the clock edge that ends the compare cycle. When the trial wins, its capacitor becomes the held one and det_sel flips at that edge, so the next trial goes to the other capacitor and nothing is copied. When it loses, det_sel stays and the loaded code is dropped again. The first evaluation measures START on C_A and always holds it.
 
@@ -56,7 +56,7 @@ The search steps up from START while each code beats the held one. If the first 
 
 ## Timing exceptions
 
-STROBE is the XOR of a falling-edge register that toggles in every strobe cycle and its copy on the rising edge, so it is high only in the second half of each strobe cycle, also in consecutive ones. In a compare cycle the latch thus fires 2.5 ns after the integration stopped, and it has released when the next cycle begins.
+In a compare cycle STROBE is the AND of a control registered on the rising edge and its copy on the falling edge, so it is high only in the second half. The latch thus fires 2.5 ns after the integration stopped and has released when the next cycle begins. While ranging it is the XOR of a rising-edge register that toggles in every strobe cycle and its copy on the falling edge, which makes a pulse in the first half of each of the consecutive cycles.
 
 CLAMP rises on every edge that loads a new code into the bank and falls at the middle of the following cycle, 7.5 ns later. A code loaded in the cycle after another (a dropped trial code followed by the first step down, or by the best code at DONE) keeps it high until 7.5 ns after the second load. The bank's finger gates take 3.4 ns at slow and 3.0 ns at fast to come within 5 % of their level after a carry, and the charge they inject onto the midpoints would otherwise drain through the bias resistors with a time constant near 0.2 us. A clamp that opened at the middle of the apply cycle let the gates inject after it had opened, and one that opened with DET_INT left the first integration cycle reading a partly clamped bank. CLAMP falls 2.5 ns before DET_INT rises, which leaves the clamps' gate resistors time to turn them off. CLAMP is also raised when a search loads START (at the start of the auto-zero) and when it returns the best code at DONE, so the bank settles there too. It is the AND of a rising-edge register and the inverse of a falling-edge one, so it is free of glitches.
 

@@ -37,7 +37,7 @@ DET_RST clears the selected capacitor to VSS through a 4 um / 0.13 um switch, wh
 
 ## Sequence
 
-After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A without a break, with a strobe in the second half of every cycle from the second, and the window N is the last count that still reads below VRNG. Kickback from the strobes lands on C_A while it integrates, as it did between the counts of the earlier ranging (see Limits). Each evaluation is then a settle cycle with CLAMP high in its first half and DET_RST high on the trial's capacitor in its second half, N cycles with DET_INT high and one cycle with the strobe. The bank's next code and CLAMP are applied in that strobe cycle, while V_A and V_B are frozen. START's evaluation, and the first step down after the step up lost, begin with an apply cycle of their own with CLAMP high.
+After EN rises, DET_AZ is held high for 20 cycles (100 ns), and DET_PRESET with it except in the last of those cycles, with DET_SEL low. This settles the bias (see the failure note on the squarer gate bias) and presets C_B to VRNG for ranging. The cycle after DET_AZ falls must not integrate. It is the cycle that clears C_A for ranging (DET_RST high). Ranging then integrates START on C_A without a break, with a strobe in the first half of every cycle from the second, as each count ends, and the window N is the last count that still reads below VRNG. The latch's kick (142 mV to 449 mV, see the latch's reference) lands on C_A while it integrates, which lifts V_A for half a cycle at every count. Each evaluation is then a settle cycle with CLAMP high in its first half and DET_RST high on the trial's capacitor in its second half, N cycles with DET_INT high and one cycle with the strobe. The bank's next code and CLAMP are applied in that strobe cycle, while V_A and V_B are frozen (the same code again at codes 0 and 63). START's evaluation, and the first step down after the step up lost, begin with an apply cycle of their own with CLAMP high.
 
 ## Levels
 

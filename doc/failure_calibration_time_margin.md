@@ -10,4 +10,6 @@ The settle cycle is what makes an evaluation N + 3 cycles instead of the N + 2 o
 
 ## Fix
 
-Not built. Two changes would save 30 to 40 ns each at slow. The next trial code can be applied at the start of the strobe cycle, while V_A and V_B are frozen, and kept when the trial wins, so only the first step down after the step up loses pays a separate apply cycle. The ranging can integrate START without the frozen strobe cycles, strobing in the second half of each counting cycle. Both change cal_search, the detector's bench schedule and the directed logic test, and both need the detector bench at every corner again.
+The fix saves one cycle on each winning step and seven in the ranging at N = 8. cal_search now loads the code that the next trial takes if the current one wins at the start of the compare cycle, while V_A and V_B are frozen, so a winning step goes straight to its settle cycle. Only START's evaluation and the first step down after the step up lost keep an apply cycle. The ranging integrates START without a break and strobes at the start of every cycle from the second, as each count ends, so it takes at most nine cycles instead of sixteen. The clamp still covers 7.5 ns after every code change, and the detector's bench follows the same schedule.
+
+The directed testbench counts 105 cycles (525 ns) for an exact landing at N = 8, and 115 cycles (575 ns) for a landing one code low, where it checks the 600 ns. The same whole-circuit case as above, `signoff sim signoff/frontend.toml frontend --schematic --corner slow --samples 0 -j 1` on a first version of the new logic (commit 74d223b, whose ranging strobes fired half a cycle late), left code 25 again and raised DONE 575.1 ns after CAL_EN (HRR3 28.54 dB, conversion gain 23.58 dB). A review of that version found the late ranging strobe, which chose a window one count short when START crossed VRNG in the last half cycle, and a compare cycle without the clamp at codes 0 and 63. Both were mended, and the directed testbench now checks the strobe's half cycle and the clamp at every compare.
