@@ -72,16 +72,30 @@ The code over the calibration and the I output at tt are in doc/calibration.png,
 
 ### Whole circuit over mismatch at slow
 
-`make frontend-mc` on commit b511af0 (`signoff sim benches/frontend_mc.toml frontend --schematic --corner slow --samples 3 -j 4`), with the core's schematic, the nominal run and three fixed-seed mismatch samples. Each sample's swept optimum comes from its own sweep. The four runs took 25 minutes, four at a time.
+`make frontend-mc` on commit d3c0701 (`signoff sim benches/frontend_mc.toml frontend --schematic --corner slow --samples 3 -j 4`), with the core's schematic, the nominal run and three fixed-seed mismatch samples. Each sample's swept optimum comes from its own sweep. The four runs took 24 minutes, four at a time.
 
-| Run | Swept optimum | Code left | Miss (codes) | DONE | HRR3 | Conversion gain |
+| Run | Swept optimum | Code left | Miss (codes) | DONE after CAL_EN | HRR3 | Conversion gain |
 |---|---|---|---|---|---|---|
-| nominal | 26 | 25 | 1 | not raised by 620 ns | 28.74 dB | 23.58 dB |
-| sample 1 | 26 | 25 | 1 | not raised by 620 ns | 28.49 dB | 23.91 dB |
-| sample 2 | 26 | 25 | 1 | not raised by 620 ns | 28.95 dB | 23.37 dB |
-| sample 3 | 26 | 25 | 1 | not raised by 620 ns | 29.03 dB | 23.45 dB |
+| nominal | 26 | 25 | 1 | 575.1 ns | 28.54 dB | 23.58 dB |
+| sample 1 | 26 | 25 | 1 | 575.1 ns | 28.16 dB | 23.91 dB |
+| sample 2 | 26 | 25 | 1 | 575.1 ns | 28.76 dB | 23.37 dB |
+| sample 3 | 26 | 25 | 1 | 575.1 ns | 28.89 dB | 23.45 dB |
 
-Every run took the same path from START (30): 31, then 29 down to 24, with 25 judged better than 26. The code left is within one code of the swept optimum in every run, so calibration_transistors_mismatch is met, and HRR3 stays above the specification's 24 dB. calibration_done and calibration_time are missed in every run. At slow the window is eight cycles and each evaluation takes eleven (apply, settle, eight to integrate, strobe), 55 ns. An exact landing from START = optimum + 4 needs seven evaluations and raises DONE 585 ns after CAL_EN, as in the CI run on the extracted core. A landing one code below the optimum needs an eighth, which ends near 640 ns, and the testbench's sequencer starts the LO at 620 ns while the trial of 24 is still running. The code left is then the best one found, 25.
+Every run took the same path from START (30): 31, then 29 down to 24, with 25 judged better than 26, and raised DONE within the 600 ns of calibration_time. The code left is within one code of the swept optimum in every run, so calibration_transistors_mismatch is met, and HRR3 stays above the specification's 24 dB. On commit b511af0, whose evaluations each had their own apply cycle, the same four runs took the same path but had not raised DONE when the testbench's sequencer ended the calibration at 620 ns (see the failure note on the calibration time).
+
+### Detector over mismatch at slow
+
+`make detlatch-mc` on commit b511af0 (`signoff sim benches/detlatch_mc.toml detlatch --schematic --corner slow --samples 20 -j 3`), with the core's schematic, the nominal run and 20 fixed-seed mismatch samples, took 80 minutes three at a time. That commit's schedule still had a separate apply cycle in every evaluation and the ranging with frozen strobe cycles.
+
+| Figure | Nominal | 20 samples |
+|---|---|---|
+| decision_errors | 0 | 0 in every sample |
+| smallest margin of the decisions that want CMP = 0 (dv_opt_held_m2_trial_mv) | 7.57 mV | 1.77 mV |
+| smallest margin of the decisions that want CMP = 1 (dv_opt_held_p2_trial_mv) | 39.4 mV | 10.6 mV |
+| reading_opt_mv | 247.9 | 139.0 to 314.2 |
+| n_window | 8 | 7 or 8 |
+| preamp_gain | 3.26 | 2.49 to 3.44 |
+| dv_same_code_mv (the optimum on C_A against C_B) | -0.48 | -2.70 to 2.09 |
 
 ## Pins of dolmen_trap
 

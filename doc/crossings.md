@@ -88,6 +88,27 @@ signoff sim benches/crossings.toml detlatch --schematic --samples 0 -j 3 \
 
 Every decision is right at the three crossings. The noise estimate and the linearity miss at slow_passives_low, and the carry misses at all three. The same rows miss at some of the locked corners (open item frontend:spec:detector_* in signoff/pending).
 
+## Whole circuit
+
+frontend ran at the three crossings on commit d3c0701, on the extracted core, with the search's present schedule (the next trial's code in the compare cycle):
+
+```
+signoff sim benches/crossings.toml frontend --samples 0 -j 3 \
+    --corner fast_hot_low,slow_passives_low,fast_passives_high
+```
+
+| Row | Limit | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| hrr3 | at least 24 dB | 28.54 | 28.93 | 28.01 |
+| conversion_gain | at least 17 dB | 21.38 | 20.83 | 25.73 |
+| power | at most 18 mW | 13.43 | 12.08 | 17.63 |
+| calibration_transistors (miss) | at most 1 code | 0 | 1 | 0 |
+| calibration_done | 1 | 1 | 1 | 1 |
+| calibration_time | at most 600 ns | 525.0 | 575.1 | 525.0 |
+| swept optimum, code left | | 25, 25 | 25, 24 | 19, 19 |
+
+Every row is met. At fast_passives_high the power is 0.37 mW under its limit.
+
 ## Not run at the crossings
 
-The whole-circuit benches (frontend, gainloss) have not run at the crossings.
+gainloss has not run at the crossings, and detlatch has not run there with the present schedule.
