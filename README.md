@@ -14,20 +14,20 @@ dolmen-trap is a SAW-less receiver front end for IHP SG13G2 at 1.08 to 1.32 V an
 
 ## Results
 
-The table holds every row at every corner from the whole CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 1975385 with an empty HOME, which took 60.6 minutes on 8 cores. tools/results_table.py writes it from that run's folders. The whole-circuit rows (frontend, gainloss and detlatch: hrr3, gain_loss, power, conversion gain, the calibration and detector rows) are from the extracted core with the schematics of the other blocks, and the block benches' rows from the schematics (transistor netlists from xschem, with junction areas and estimated wire loads). An empty cell is a row that is not built yet. Every unmet or unbuilt row stands in signoff/pending with its reason. The latch rows show the worse of the two input common modes (0.2 V and 0.45 V), and latch_offset the sample standard deviation of its 20 mismatch samples at slow.
+The table holds every row at every corner from the whole CI run (`.ci/run`, which calls `make test`) on a clean clone of commit e202356 with an empty HOME, which took 50.3 minutes on 8 cores. tools/results_table.py writes it from that run's folders. The whole-circuit rows (frontend, gainloss and detlatch: hrr3, gain_loss, power, conversion gain, the calibration and detector rows) are from the extracted core with the schematics of the other blocks, and the block benches' rows from the schematics (transistor netlists from xschem, with junction areas and estimated wire loads). An empty cell is a row that is not built yet. Every unmet or unbuilt row stands in signoff/pending with its reason. The latch rows show the worse of the two input common modes (0.2 V and 0.45 V), and latch_offset the sample standard deviation of its 20 mismatch samples at slow.
 
 | Row | Limit | Unit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| hrr3 | at least 24 | dB | 29.12 | 29.78 | 29.78 | 28.6 |
+| hrr3 | at least 24 | dB | 28.52 | 29.09 | 28.91 | 27.95 |
 | hrr3_mismatch (every sample) | at least 22 | dB |  |  |  |  |
 | calibration | at most 1 | codes |  |  |  |  |
-| gain_loss | at most 4 | dB | 2.239 | 2.551 | 2.098 | 1.897 |
+| gain_loss | at most 4 | dB | 2.168 | 2.489 | 2.037 | 1.863 |
 | noise_figure | at most 6 | dB |  |  |  |  |
 | tia_phase_margin | at least 55 | deg | 64.53 | 65.27 | 65.66 | 63.96 |
 | power | at most 18 | mW | 14.7 | 12.08 | 11.42 | 17.66 |
 | hrr3_sweep (stretch) | at least 30 | dB |  |  |  |  |
-| conversion_gain_typical | at least 20 | dB | 22.71 | 21.55 | 23.55 | 23.4 |
-| conversion_gain | at least 17 | dB | 22.71 | 21.55 | 23.55 | 23.4 |
+| conversion_gain_typical | at least 20 | dB | 23.47 | 22.36 | 24.3 | 24.11 |
+| conversion_gain | at least 17 | dB | 23.47 | 22.36 | 24.3 | 24.11 |
 | cmfb1_phase_margin | at least 45 | deg | 131.4 | 131.6 | 127.1 | 132.9 |
 | cmfb2_phase_margin | at least 45 | deg | 66.8 | 69.5 | 63.44 | 60.84 |
 | lnta_cmfb_phase_margin | at least 45 | deg | 59.16 | 63.15 | 56.86 | 53.37 |
@@ -37,9 +37,9 @@ The table holds every row at every corner from the whole CI run (`.ci/run`, whic
 | setup_slack | at least 0 | ns |  |  |  |  |
 | hold_slack | at least 0 | ns |  |  |  |  |
 | routing | at most 0 | count |  |  |  |  |
-| calibration_transistors | at most 1 | codes | 0 | 0 | 0 | 1 |
+| calibration_transistors | at most 1 | codes | 1 | 0 | 0 | 0 |
 | calibration_done | at least 1 | flag | 1 | 1 | 1 | 1 |
-| calibration_time | at most 600 | ns | 585 | 585.1 | 585.1 | 500 |
+| calibration_time | at most 600 | ns | 535 | 525.1 | 525.1 | 370 |
 | bank_range_low | at most 0.7 | pF | 0.529 | 0.5536 | 0.5412 | 0.5075 |
 | bank_range_high | at least 2.22 | pF | 3.37 | 3.691 | 3.683 | 3.046 |
 | bank_resistance_small | at most 4 | ohm | 2.513 | 2.533 | 2.469 | 2.771 |
@@ -56,17 +56,17 @@ The table holds every row at every corner from the whole CI run (`.ci/run`, whic
 | lnta_noise | at most 4.39 | dB | 3.412 | 3.599 | 3.008 | 3.253 |
 | mixer_on_resistance | at most 50 | ohm | 16.91 | 29.05 | 30.47 | 11.08 |
 | detector_preamp_gain | at least 2 | V/V | 4.702 | 3.264 | 3.779 | 5.16 |
-| detector_reading | at least 150 | mV | 295.5 | 125.5 | 206.3 | 380.7 |
-| detector_noise | at most 1.3 | % | 1.257 | 2.171 | 1.238 | 0.898 |
-| detector_linearity | at least -2 | % | -0.583 | 1.14 | -2.91 | -2.054 |
+| detector_reading | at least 150 | mV | 377.1 | 157.7 | 305.5 | 459.8 |
+| detector_noise | at most 1.3 | % | 0.864 | 1.702 | 0.805 | 0.636 |
+| detector_linearity | at least -2 | % | -0.703 | 1.854 | -1.356 | -2.358 |
 | detector_decisions | at most 0 | count | 0 | 0 | 0 | 0 |
 | latch_offset (sigma) | at most 1 | mV |  | 1.711 |  |  |
 | latch_offset_nominal | at most 0.2 | mV | 0.01271 | 0.01276 | 0.01273 | 0.01269 |
 | latch_decision | at most 2.4 | ns | 1.078 | 1.817 | 2.066 | 0.6793 |
 | latch_glitches | at most 0 | count | 0 | 0 | 0 | 0 |
-| detector_carry | at most 1 | % | 0.839 | 2.727 | 0.201 | 0.282 |
+| detector_carry | at most 1 | % | 0.94 | 2.756 | 1.419 | 0.238 |
 
-The drawn core, in the same run (`signoff run signoff/core.toml`): zero DRC errors, an LVS match, and core_hrr3_estimate (the extracted core alone behind the 1.5 nH bond wire, outputs at ac ground, at least 24 dB) of 25.21, 24.48, 24.50 and 25.63 dB at tt, slow, slow_cold and fast. The whole-circuit benches (frontend, gainloss and detlatch) simulate the extracted core, from Magic's netlist with its parallel fingers and MIM units merged (`make pex-merged`), with the schematics of the other blocks, while the block benches keep the schematics and the mismatch runs (`make frontend-mc`, `make detlatch-mc`) the core's schematic (see the failure note on the extracted core's run time).
+The drawn core, in the same run (`signoff run signoff/core.toml`): zero DRC errors, an LVS match, and core_hrr3_estimate (the extracted core alone behind the 1.5 nH bond wire, outputs at ac ground, at least 24 dB) of 25.15, 24.48, 24.45 and 25.52 dB at tt, slow, slow_cold and fast. The whole-circuit benches (frontend, gainloss and detlatch) simulate the extracted core, from Magic's netlist with its parallel fingers and MIM units merged (`make pex-merged`), with the schematics of the other blocks, while the block benches keep the schematics and the mismatch runs (`make frontend-mc`, `make detlatch-mc`) the core's schematic (see the failure note on the extracted core's run time).
 
 The code over the calibration and the I output at tt are in doc/calibration.png, and the detected output over the codes at tt in doc/notch_sweep.png, both drawn by tools/plots.py from the frontend run at tt of the same CI run. The detector's own figures are in doc/detector.md, the latch's in doc/latch.md, and the block benches' runs at the crossings of the operating ranges in doc/crossings.md.
 

@@ -76,3 +76,7 @@ A split frontend bench was tried at tt and is kept out. The calibration transien
 | own deck, step capped at 2.5 ps | 28.385 dB | 24.511 dB |
 
 The clock's bridge events add time points and nothing else, and they move HRR3 by 0.55 dB, so at the 25 ps cap HRR3 carries an error of several tenths of a dB that depends on which other sources set time points. The tone window alone took about 5 minutes at 25 ps, 9.2 at 5 ps and 13.1 at 2.5 ps on the shared machine. The split bench is in the project's history, reverted, until the tone window's step cap is settled (see the failure note on the step cap).
+
+## Where a time point goes
+
+A copy of the whole-circuit transient deck (schematic core, tt, 12.5 ps cap, from a frontend run folder) was run for its first 40 ns with `rusage all` after the transient. It took 3325 time points and 10111 Newton iterations, about three a point, in 64 s of transient analysis. Of those, 55 s went into loading the matrix, 4.2 s into factoring it and 1.4 s into solving it. The flattened deck holds 533 PSP transistors (162 in the bank's schematic, 148 in the detector, 42 in the bias cell, 50 in the TIAs and 64 in the kit's buffers). The merged extracted core has 112 against the schematic core's 190. Device evaluation therefore sets the bench time, and a faster linear solver would not help. The CI run on commit e202356 took 50.3 minutes, with frontend at 22 to 27 minutes a corner, after the search's evaluations lost their separate apply cycle.
