@@ -94,7 +94,7 @@ Noise near 3 GHz at the squarer gates beats with the tone into the reading, and 
 
 The table above was made at the whole-circuit transient's former 25 ps step cap. There every detector row is met at slow_cold, and every one but the carry row at slow, while at tt and fast the decision row is missed. At tt the codes below the swept optimum read lower than the optimum (V_A - V_B of -28.9 mV and -28.3 mV), and the LNTA's own 3 GHz output in the transient was lower at code 27 than at 29. That is the trapezoidal rule at 25 ps, which rings the bond-wire LC about 3.7 % low in capacitance and so puts the transient's notch about two codes below the .ac sweep's (see the failure note on the step cap). At the present 12.5 ps cap the same command at tt on the schematic made all four decisions right, with 7.2 mV on the side two codes below, and carry_error_pct read 1.06.
 
-The whole CI run on commit 1975385 simulates the extracted core at 12.5 ps. It made all four decisions right at every corner, with 2.9 mV the smallest margin (at slow). The extracted core's conversion gain is 1.8 dB below the schematic's, so at slow the optimum read 125.5 mV, under the 150 mV row, and the comparison noise estimate rose to 2.17 %. Linearity read -2.91 % at slow_cold and -2.05 % at fast, and carry 2.73 % at slow. The README's table holds every figure of that run.
+The whole CI run on commit 1975385 simulated the extracted core of the first drawing at 12.5 ps, whose conversion gain was 1.8 dB below the schematic's, and the optimum read 125.5 mV at slow. The whole CI run on commit e202356 simulates the strapped drawing (270 fF on OUTP against 769 fF) with the present schedule. It made all four decisions right at every corner, with 5.4 mV the smallest margin (at tt, 8.5 mV at slow), and the optimum read 377.1, 157.7, 305.5 and 459.8 mV at tt, slow, slow_cold and fast. The comparison noise estimate is 1.70 % at slow, linearity -2.36 % at fast and carry 2.76 % at slow and 1.42 % at slow_cold, which miss their rows. The README's table holds every figure of that run.
 
 In that run the linearity misses come from the first cycles of an integration, not from a falling slope. The optimum's readings over the twice-window evaluation, cycle by cycle, read 34.6, 27.2, 23.8 and then 23.4 to 23.1 mV at slow_cold, and 88.8, 72.1 and then 70.8 to 69.4 mV at fast, while at tt the first cycle reads 40.5 mV against a steady 35.5 mV and at slow 14.9 mV against 15.1 mV. The later increments fall by at most 2 % over the evaluation. The excess of the first cycles counts once in the full reading and once in the half-window reading, so the full reading comes out short of twice the half. The charge that follows the end of the integration (4.8 mV at slow_cold) counts in the full reading only and offsets part of it. The first-cycle excess is largest where the passives' Q is highest (slow_cold, fast), which points at the notch still building up after the clamp opens 2.5 ns before DET_INT rises, and at XF falling from its dump level as the steering cascode takes over. Neither was separated.
 
