@@ -85,17 +85,19 @@ Every run took the same path from START (30): 31, then 29 down to 24, with 25 ju
 
 ### Detector over mismatch at slow
 
-`make detlatch-mc` on commit b511af0 (`signoff sim benches/detlatch_mc.toml detlatch --schematic --corner slow --samples 20 -j 3`), with the core's schematic, the nominal run and 20 fixed-seed mismatch samples, took 80 minutes three at a time. That commit's schedule still had a separate apply cycle in every evaluation and the ranging with frozen strobe cycles.
+`make detlatch-mc` on commit e202356 (`signoff sim benches/detlatch_mc.toml detlatch --schematic --corner slow --samples 20 -j 7`), with the core's schematic and the present schedule, the nominal run and 20 fixed-seed mismatch samples, took 33 minutes seven at a time.
 
 | Figure | Nominal | 20 samples |
 |---|---|---|
 | decision_errors | 0 | 0 in every sample |
-| smallest margin of the decisions that want CMP = 0 (dv_opt_held_m2_trial_mv) | 7.57 mV | 1.77 mV |
-| smallest margin of the decisions that want CMP = 1 (dv_opt_held_p2_trial_mv) | 39.4 mV | 10.6 mV |
-| reading_opt_mv | 247.9 | 139.0 to 314.2 |
-| n_window | 8 | 7 or 8 |
+| smallest margin of the decisions that want CMP = 0 (dv_opt_held_m2_trial_mv, dv_m2_held_opt_trial_mv) | 7.71 mV | 1.83 mV |
+| smallest margin of the decisions that want CMP = 1 (dv_opt_held_p2_trial_mv, dv_p2_held_opt_trial_mv) | 39.5 mV | 10.7 mV |
+| reading_opt_mv | 246.3 | 136.9 to 312.3 |
+| n_window | 8 | 8 |
 | preamp_gain | 3.26 | 2.49 to 3.44 |
-| dv_same_code_mv (the optimum on C_A against C_B) | -0.48 | -2.70 to 2.09 |
+| dv_same_code_mv (the optimum on C_A against C_B) | -0.49 | -2.65 to 1.96 |
+
+detector_decisions_mismatch is met. The same run on commit b511af0, with a separate apply cycle in every evaluation and the ranging with frozen strobe cycles, also made every decision right, with 1.77 mV the smallest margin.
 
 ## Pins of dolmen_trap
 

@@ -69,7 +69,7 @@ From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CO
 | det_ma | | 1.78 | 2.38 | 1.49 | 3.06 |
 | integrator_pf (C_A with the latch and wiring) | | 0.79 | 0.73 | 0.78 | 0.68 |
 
-The slow and tt figures come from commit 4500460 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`), the slow_cold and fast figures from the same command on commit cb08564, whose netlists are the same. The dv figures are V_A - V_B just before the strobe of the trial. Two mismatch samples at slow were run on the earlier commit d182f12, before the clamp reached the detector, and were not repeated.
+The slow and tt figures come from commit 4500460 (`signoff sim signoff/frontend.toml detlatch --corner slow --samples 0 -j 1`, and the same with `--corner tt`), the slow_cold and fast figures from the same command on commit cb08564, whose netlists are the same. The dv figures are V_A - V_B just before the strobe of the trial. The decisions over 20 fixed-seed mismatch samples at slow (`make detlatch-mc`) are in the README.
 
 The .noise breakdown at 10 MHz at slow, as noise current into C_A, is listed below. It comes from the noise deck of the same command at slow on commit f9e15a8, repeated with a per-device summary at 10 MHz. The gate resistors set the gates' baseband noise, and in exchange they keep the noise of RSP and RSN, 41 % of the variance before they were added, off GR at low frequencies.
 
