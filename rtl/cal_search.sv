@@ -117,7 +117,7 @@ module cal_search #(
       // START integrates without a break, and the strobe at the start of cycle c + 1
       // tests count c
       RANGE: begin
-        if (count == 4'd1 || (below && count < WINDOW_MAX + 4'd1)) begin
+        if (count == 4'd1 || (below && count <= WINDOW_MAX)) begin
           state_next = RANGE;
           count_next = count + 4'd1;
         end else begin
@@ -215,22 +215,22 @@ module cal_search #(
   // registered controls
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      det_az       <= 1'b0;
-      det_preset   <= 1'b0;
-      det_int      <= 1'b0;
-      rst_whole    <= 1'b0;
-      rst_settle   <= 1'b0;
+      det_az        <= 1'b0;
+      det_preset    <= 1'b0;
+      det_int       <= 1'b0;
+      rst_whole     <= 1'b0;
+      rst_settle    <= 1'b0;
       compare_early <= 1'b0;
-      done         <= 1'b0;
-      use_code_q   <= 1'b0;
+      done          <= 1'b0;
+      use_code_q    <= 1'b0;
     end else begin
-      det_az       <= state_next == AUTOZERO;
-      det_preset   <= (state_next == AUTOZERO && !az_last) || state_next == PRESET;
-      det_int      <= state_next == RANGE || state_next == INTEGRATE;
-      rst_whole    <= state_next == PRESET;
-      rst_settle   <= state_next == SETTLE;
+      det_az        <= state_next == AUTOZERO;
+      det_preset    <= (state_next == AUTOZERO && !az_last) || state_next == PRESET;
+      det_int       <= state_next == RANGE || state_next == INTEGRATE;
+      rst_whole     <= state_next == PRESET;
+      rst_settle    <= state_next == SETTLE;
       compare_early <= state_next == COMPARE;
-      done         <= state_next == FINISHED;
+      done          <= state_next == FINISHED;
       if (load_start) use_code_q <= 1'b1;
     end
   end
