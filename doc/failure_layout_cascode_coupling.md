@@ -27,7 +27,7 @@ A Magic extraction of one cascode unit alone (8 um and 0.13 um, nf 2) gives 1.14
 
 ## Results
 
-Capacitance-only extraction (`make pex`) before the change (branch main, commit b511af0) and after it, in fF. XN includes the bank's near plates and the branch route to them.
+Capacitance-only extraction (`make pex`) before the change (commit b511af0) and after it (commit c9a98c9, the drawing merged into main), in fF. XN includes the bank's near plates and the branch route to them.
 
 | Net or pair | Before | After |
 |---|---|---|
