@@ -11,6 +11,12 @@ LOOPS = [
     ("cmfb2", "CMC2", "CMC2G", {"OUTP", "OUTN"}),
 ]
 
+# state name, level of lo0; the other phases stay low in both
+STATES = [
+    ("lo0_high", None),
+    ("lo_low", "0"),
+]
+
 CONTROL = """.control
 set num_threads=1
 option method=gear
@@ -32,16 +38,16 @@ let loop = ({plot}.tv*ti - 1)/({plot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 let dc_db = loop_db[0]
-echo {name}_dc_db = $&dc_db
+echo {name}_{state}_dc_db = $&dc_db
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_phase at=ugf
 if ugf > 0
   let pm = 180 + phase_ugf
-  echo {name}_pm_deg = $&pm
+  echo {name}_{state}_pm_deg = $&pm
   let ugf_mhz = ugf/1e6
-  echo {name}_ugf_mhz = $&ugf_mhz
+  echo {name}_{state}_ugf_mhz = $&ugf_mhz
 else
-  echo {name} has no crossing
+  echo {name} has no crossing with {state}
 end
 alter iz_{net} acmag=0
 """
@@ -69,6 +75,21 @@ def cut_ota(cells):
     return f".subckt ota_cut {' '.join(ports)} {extra}\n" + "\n".join(lines) + "\n.ends\n"
 
 
+def hold_lo0(head, level):
+    line = re.compile(r"^(vlo0\s+\S+\s+\S+)\s+.*$", re.M | re.I)
+    if not line.search(head):
+        sys.exit("cmfb_loops: no vlo0 source in run.sp")
+    return line.sub(lambda m: f"{m.group(1)} {level}", head)
+
+
+def worst(figures):
+    result = {}
+    for name, *_ in LOOPS:
+        margins = [(figures[f"{name}_{state}_pm_deg"], state) for state, _ in STATES]
+        result[name] = min(margins)
+    return result
+
+
 def main():
     deck = Path("run.sp").read_text()
     cells = Path("cells.spice").read_text()
@@ -81,25 +102,38 @@ def main():
     nets = " ".join(f"{sense.lower()} {gate.lower()}" for _, sense, gate, _ in LOOPS)
     head = instance.sub(lambda m: f"{m.group(1)} {nets} ota_cut", head)
 
-    breaks, runs, saves = [], [], []
-    for index, (name, sense, gate, _) in enumerate(LOOPS):
+    breaks, saves = [], []
+    for name, sense, gate, _ in LOOPS:
         net = sense.lower()
         breaks.append(f"vz_{net} {gate.lower()} {net} dc 0 ac 0")
         breaks.append(f"iz_{net} 0 {gate.lower()} dc 0 ac 0")
         saves += [f"v({net})", f"v({gate.lower()})", f"i(vz_{net})"]
-        runs.append(RUN.format(name=name, net=net, sense=net, gate=gate.lower(), plot=f"ac{2 * index + 1}"))
+    ota_cut = cut_ota(cells)
 
-    text = head + "\n".join(breaks) + "\n" + cut_ota(cells) + CONTROL.format(saves=" ".join(saves), runs="".join(runs)) + tail
-    Path("cmfb.sp").write_text(text)
+    figures = {}
+    for state, level in STATES:
+        runs = "".join(
+            RUN.format(name=name, state=state, net=sense.lower(), sense=sense.lower(), gate=gate.lower(), plot=f"ac{2 * index + 1}")
+            for index, (name, sense, gate, _) in enumerate(LOOPS)
+        )
+        state_head = head if level is None else hold_lo0(head, level)
+        text = state_head + "\n".join(breaks) + "\n" + ota_cut + CONTROL.format(saves=" ".join(saves), runs=runs) + tail
+        Path(f"cmfb_{state}.sp").write_text(text)
 
-    result = subprocess.run(["ngspice", "-b", "cmfb.sp"], capture_output=True, text=True)
-    Path("cmfb.log").write_text(result.stdout + result.stderr)
-    figures = re.findall(r"^(cmfb\d_\w+) = (\S+)", result.stdout, re.M)
-    if result.returncode != 0 or len([f for f in figures if f[0].endswith("_pm_deg")]) != len(LOOPS):
-        print("cmfb_loops: simulation failed, see cmfb.log", flush=True)
-        sys.exit(1)
-    for name, value in figures:
-        print(f"{name} = {value}", flush=True)
+        result = subprocess.run(["ngspice", "-b", f"cmfb_{state}.sp"], capture_output=True, text=True)
+        Path(f"cmfb_{state}.log").write_text(result.stdout + result.stderr)
+        found = dict(re.findall(r"^(cmfb\d_\w+) = (\S+)", result.stdout, re.M))
+        margins = [key for key in found if key.endswith("_pm_deg")]
+        if result.returncode != 0 or len(margins) != len(LOOPS):
+            print(f"cmfb_loops: simulation with {state} failed, see cmfb_{state}.log", flush=True)
+            sys.exit(1)
+        for key, value in found.items():
+            print(f"{key} = {value}", flush=True)
+            figures[key] = float(value)
+
+    # the locked rows hold the worse of the two states
+    for name, (margin, state) in worst(figures).items():
+        print(f"{name}_pm_deg = {margin:.6g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -147,7 +147,7 @@ alter icmp acmag=0
 alter icmn acmag=0
 alter ckill = 1e-18
 
-* cmfb loops, opened inside a copy of this deck
+* cmfb loops, opened inside copies of this deck with lo0 high and with every phase low
 shell python3 $ROOT/benches/cmfb_loops.py
 .endc
 .end

@@ -36,3 +36,41 @@ def test_a_missing_ota_fails():
 def test_a_loop_with_one_gate_fails():
     with pytest.raises(SystemExit):
         cmfb_loops.cut_ota(OTA.replace("XM6 X1P CMC1 ", "XM6 X1P BIAS "))
+
+
+DECK = """rlo0 lo0 lo0s 25
+vlo0 lo0s 0 {vdd}
+vlo90 lo90s 0 0
+"""
+
+
+def test_lo0_is_held_low():
+    held = cmfb_loops.hold_lo0(DECK, "0")
+    assert "vlo0 lo0s 0 0\n" in held
+    assert "{vdd}" not in held
+    assert "vlo90 lo90s 0 0" in held
+
+
+def test_a_deck_without_lo0_fails():
+    with pytest.raises(SystemExit):
+        cmfb_loops.hold_lo0(DECK.replace("vlo0", "vlo1"), "0")
+
+
+def margins(high, low):
+    figures = {}
+    for name, *_ in cmfb_loops.LOOPS:
+        figures[f"{name}_lo0_high_pm_deg"] = high
+        figures[f"{name}_lo_low_pm_deg"] = low
+    return figures
+
+
+def test_the_worse_state_is_taken_in_both_orders():
+    assert cmfb_loops.worst(margins(66.8, 44.6))["cmfb2"] == (44.6, "lo_low")
+    assert cmfb_loops.worst(margins(44.6, 66.8))["cmfb2"] == (44.6, "lo0_high")
+
+
+def test_a_missing_state_fails():
+    figures = margins(60.0, 50.0)
+    del figures["cmfb1_lo_low_pm_deg"]
+    with pytest.raises(KeyError):
+        cmfb_loops.worst(figures)
