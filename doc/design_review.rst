@@ -233,3 +233,21 @@ The next trial's code applied in the compare cycle and the ranging without froze
      - low
      - The reference is corrected.
      - the directed testbench's calibration times.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The OTA's inputs floated with the LO held low, which gave the output CMFB loop 40 deg at fast.
+     - low
+     - 2 pF from each TIA input to a node 200 ohm from VSS.
+     - loops, cmfb2_phase_margin in both LO states.

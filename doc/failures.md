@@ -71,6 +71,7 @@ Each failure met in the design has a note of its own in this folder, with the ca
 |---|---|
 | cmfb_loop_access | Common-mode loops cannot be opened from outside the OTA |
 | ota_cmfb1_headroom | OTA first-stage CMFB without headroom at 1.08 V |
+| ota_cmfb2_lo_low | Output CMFB loop short of margin with the LO held low |
 | ota_short_input_pair | OTA input pair at minimum length |
 
 ## Layout
