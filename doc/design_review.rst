@@ -251,3 +251,8 @@ Later findings
      - low
      - 2 pF from each TIA input to a node 200 ohm from VSS.
      - loops, cmfb2_phase_margin in both LO states.
+   * - DR28
+     - The documents named the calibration tone without saying EMF and claimed latch decisions up to 0.55 V.
+     - low
+     - Both documents corrected.
+     - none, a change to documents alone.

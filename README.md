@@ -115,7 +115,7 @@ detector_decisions_mismatch is met. The same run on commit b511af0, with a separ
 | DRST, DINT, DSEL, DPRESET, DAZ, DSTROBE | in | detector and latch controls from cal_search |
 | CMP | out | latch result to cal_search, 1 when V_A is below V_B |
 
-Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 150 mV peak differential is applied at the input. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search and its timing are described in doc/calibration_logic.md, the detector in doc/detector.md and the latch in doc/latch.md.
+Every logic input passes the kit's sg13g2_buf_2 inside the core. During calibration CAL_EN is high, the four LO phases are held low and a 3 f_LO tone of 150 mV peak differential EMF is applied from the 100 ohm source. With 150 mV at the pins the latch does not decide at slow_cold and the calibration fails. The calibration clock (200 MHz) must run while CAL_EN is high. cal_search leaves the best code on C0 to C5 when it raises DONE, and keeps it while CAL_EN is low. The search and its timing are described in doc/calibration_logic.md, the detector in doc/detector.md and the latch in doc/latch.md.
 
 ## Use
 

@@ -45,7 +45,7 @@ The reset level is VSS. The steering cascodes stay in saturation while the capac
 
 ## Results
 
-From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CORNER`, one sample at each corner. The testbench instantiates the whole top level with the TIAs, the bond wire (1.5 nH) and the calibration tone (150 mV peak differential at 3 GHz), with the LO held low. It finds the swept optimum by an .ac sweep of all 64 codes in the same circuit, then runs one transient that starts from the operating point with DET_AZ high, so the warm-up is not simulated. The controls come from PWL sources through the kit's buffers on a 200 MHz grid. After ranging, the transient stops, the schedule for the window that ranging picked replaces the sources, and the transient resumes. The four decisions compare the optimum with the codes two above and two below, each code once held and once on trial. The carry runs start with the bank settled at 32 and at 16, read that code, then the code below it, then the code again.
+From the schematic, with `signoff sim signoff/frontend.toml detlatch --corner CORNER`, one sample at each corner. The testbench instantiates the whole top level with the TIAs, the bond wire (1.5 nH) and the calibration tone (150 mV peak differential EMF at 3 GHz, applied from the 100 ohm source), with the LO held low. It finds the swept optimum by an .ac sweep of all 64 codes in the same circuit, then runs one transient that starts from the operating point with DET_AZ high, so the warm-up is not simulated. The controls come from PWL sources through the kit's buffers on a 200 MHz grid. After ranging, the transient stops, the schedule for the window that ranging picked replaces the sources, and the transient resumes. The four decisions compare the optimum with the codes two above and two below, each code once held and once on trial. The carry runs start with the bank settled at 32 and at 16, read that code, then the code below it, then the code again.
 
 | Figure | Target | slow | tt | slow_cold | fast |
 |---|---|---|---|---|---|

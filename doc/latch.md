@@ -1,6 +1,6 @@
 # StrongARM latch
 
-The latch compares the detector's two integrating capacitors, C_A on INP and C_B on INN, directly and with no buffer. CMP is 1 when INP is below INN at the rising edge of STROBE and holds until the next rising edge. STROBE is high only in the second half of a 5 ns cycle, so the latch must decide within 2.5 ns. The detector resets both capacitors to VSS, so the readings compared lie between VSS and about 0.5 V, and the latch must decide with inputs from 0 V to about 0.55 V.
+The latch compares the detector's two integrating capacitors, C_A on INP and C_B on INN, directly and with no buffer. CMP is 1 when INP is below INN at the rising edge of STROBE and holds until the next rising edge. STROBE is high only in the second half of a 5 ns cycle, so the latch must decide within 2.5 ns. The detector resets both capacitors to VSS, so the readings compared lie between VSS and about 0.5 V. The latch decides within the half cycle with inputs from 0 V to 0.45 V. At slow_cold it is too slow at 0.5 V and does not decide at 0.55 V.
 
 ## Ports
 
