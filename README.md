@@ -14,23 +14,23 @@ dolmen-trap is a SAW-less receiver front end for IHP SG13G2 at 1.08 to 1.32 V an
 
 ## Results
 
-The table holds every row at every corner from the whole CI run (`.ci/run`, which calls `make test`) on a clean clone of commit e202356 with an empty HOME, which took 50.3 minutes on 8 cores. tools/results_table.py writes it from that run's folders. The whole-circuit rows (frontend, gainloss and detlatch: hrr3, gain_loss, power, conversion gain, the calibration and detector rows) are from the extracted core with the schematics of the other blocks, and the block benches' rows from the schematics (transistor netlists from xschem, with junction areas and estimated wire loads). An empty cell is a row that is not built yet. Every unmet or unbuilt row stands in signoff/pending with its reason. The latch rows show the worse of the two input common modes (0.2 V and 0.45 V), and latch_offset the sample standard deviation of its 20 mismatch samples at slow.
+The table holds every row at every corner from the whole CI run (`.ci/run`, which calls `make test`) on a clean clone of commit b795c40 with an empty HOME, which took 67.4 minutes on 8 cores. tools/results_table.py writes it from that run's folders. The whole-circuit rows (frontend, gainloss and detlatch: hrr3, gain_loss, power, conversion gain, the calibration and detector rows) are from the extracted core with the schematics of the other blocks, and the block benches' rows from the schematics (transistor netlists from xschem, with junction areas and estimated wire loads). An empty cell is a row that is not built yet. Every unmet or unbuilt row stands in signoff/pending with its reason. The latch rows show the worse of the two input common modes (0.2 V and 0.45 V), and latch_offset the sample standard deviation of its 20 mismatch samples at slow. The two CMFB rows of the TIA's OTA show the worse of two states, LO0 high and every LO phase held low.
 
 | Row | Limit | Unit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| hrr3 | at least 24 | dB | 28.52 | 29.09 | 28.91 | 27.95 |
+| hrr3 | at least 24 | dB | 28.42 | 29.08 | 28.92 | 27.86 |
 | hrr3_mismatch (every sample) | at least 22 | dB |  |  |  |  |
 | calibration | at most 1 | codes |  |  |  |  |
-| gain_loss | at most 4 | dB | 2.168 | 2.489 | 2.037 | 1.863 |
+| gain_loss | at most 4 | dB | 2.165 | 2.485 | 2.034 | 1.861 |
 | noise_figure | at most 6 | dB |  |  |  |  |
-| tia_phase_margin | at least 55 | deg | 64.53 | 65.27 | 65.66 | 63.96 |
+| tia_phase_margin | at least 55 | deg | 64.52 | 65.27 | 65.66 | 63.95 |
 | power | at most 18 | mW | 14.7 | 12.08 | 11.42 | 17.66 |
 | hrr3_sweep (stretch) | at least 30 | dB |  |  |  |  |
 | conversion_gain_typical | at least 20 | dB | 23.47 | 22.36 | 24.3 | 24.11 |
 | conversion_gain | at least 17 | dB | 23.47 | 22.36 | 24.3 | 24.11 |
-| cmfb1_phase_margin | at least 45 | deg | 131.4 | 131.6 | 127.1 | 132.9 |
-| cmfb2_phase_margin | at least 45 | deg | 66.8 | 69.5 | 63.44 | 60.84 |
-| lnta_cmfb_phase_margin | at least 45 | deg | 59.16 | 63.15 | 56.86 | 53.37 |
+| cmfb1_phase_margin | at least 45 | deg | 131.5 | 131.6 | 127.1 | 132.9 |
+| cmfb2_phase_margin | at least 45 | deg | 59.16 | 61.35 | 55.68 | 53.53 |
+| lnta_cmfb_phase_margin | at least 45 | deg | 57.98 | 62.31 | 55.12 | 51.8 |
 | model_agreement | at most 3 | dB |  |  |  |  |
 | logic_bench | at most 0 | count |  |  |  |  |
 | logic_reset | at most 0 | count |  |  |  |  |
@@ -45,7 +45,7 @@ The table holds every row at every corner from the whole CI run (`.ci/run`, whic
 | bank_resistance_small | at most 4 | ohm | 2.513 | 2.533 | 2.469 | 2.771 |
 | bank_settling_up | at most 5 | ns | 3.212 | 3.413 | 3.377 | 3.022 |
 | bank_settling_down | at most 5 | ns | 3.183 | 3.368 | 3.328 | 2.998 |
-| notch_hrr3_estimate | at least 24 | dB | 27.06 | 26.49 | 26.54 | 27.26 |
+| notch_hrr3_estimate | at least 24 | dB | 27.05 | 26.49 | 26.53 | 27.24 |
 | cascode_gm | at least 35 | mS | 39.15 | 35.65 | 41.83 | 44.14 |
 | lnta_saturation_margin | at least 20 | mV | 130.5 | 69.73 | 41.98 | 96.88 |
 | calibration_tone_compression | at least 150 | mV | 172.2 | 185 | 165.4 | 165.9 |
@@ -64,7 +64,7 @@ The table holds every row at every corner from the whole CI run (`.ci/run`, whic
 | latch_offset_nominal | at most 0.2 | mV | 0.01271 | 0.01276 | 0.01273 | 0.01269 |
 | latch_decision | at most 2.4 | ns | 1.078 | 1.817 | 2.066 | 0.6793 |
 | latch_glitches | at most 0 | count | 0 | 0 | 0 | 0 |
-| detector_carry | at most 1 | % | 0.94 | 2.756 | 1.419 | 0.238 |
+| detector_carry | at most 1 | % | 0.94 | 2.755 | 1.419 | 0.238 |
 
 The drawn core, in the same run (`signoff run signoff/core.toml`): zero DRC errors, an LVS match, and core_hrr3_estimate (the extracted core alone behind the 1.5 nH bond wire, outputs at ac ground, at least 24 dB) of 25.15, 24.48, 24.45 and 25.52 dB at tt, slow, slow_cold and fast. The whole-circuit benches (frontend, gainloss and detlatch) simulate the extracted core, from Magic's netlist with its parallel fingers and MIM units merged (`make pex-merged`), with the schematics of the other blocks, while the block benches keep the schematics and the mismatch runs (`make frontend-mc`, `make detlatch-mc`) the core's schematic (see the failure note on the extracted core's run time).
 
